@@ -1,0 +1,23 @@
+PYTHON ?= python3
+CONFIG := signoff/channel.toml
+
+.PHONY: tables test signoff gain check clean
+
+tables:
+	$(PYTHON) -m kinetic_lead.gmid --out build/gmid
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+gain:
+	signoff sim $(CONFIG) gain --corner typical
+
+signoff:
+	signoff run $(CONFIG)
+
+check: test signoff
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build
