@@ -1,0 +1,36 @@
+* channel with its bench sources; the deck sets voff, amp, ftone, trim,
+* held (1 holds the clock high, phase 1) and acin (ac drive of the input),
+* and includes spice/channel.spice with a servo
+
+.include benches/preset.inc
+
+* supply and reference
+vsupply vdd 0 {vdd}
+iref vdd ibias dc 1u
+
+* clock through 1 kohm, high (phase 1) from t = 0
+vclock clocksource 0 pulse({vdd} {vdd*(1-held)} {0.5/fch} 5n 5n {0.5/fch-5n} {1/fch})
+rclock clocksource clk 1k
+
+* static trim code, sign and magnitude
+.param trimmag={abs(trim)}
+vt4 t4 0 {vdd*(trim<0)}
+vt3 t3 0 {vdd*(floor(trimmag/8)-2*floor(trimmag/16))}
+vt2 t2 0 {vdd*(floor(trimmag/4)-2*floor(trimmag/8))}
+vt1 t1 0 {vdd*(floor(trimmag/2)-2*floor(trimmag/4))}
+vt0 t0 0 {vdd*(trimmag-2*floor(trimmag/2))}
+
+* electrodes, 51 kohm || 47 nF each, offset and tone split between them
+vep ep 0 ac {acin} sin({vdd/2+voff/2} {amp/2} {ftone})
+ven en 0 sin({vdd/2-voff/2} {-amp/2} {ftone})
+rep ep inp 51k
+cep ep inp 47n
+ren en inn 51k
+cen en inn 47n
+
+xch inp inn outp outn fltp fltn clk t4 t3 t2 t1 t0 ibias vdd 0 channel
+
+* sampling capacitors of the next stage
+xcsp fltp 0 cap_cmim w=36.5u l=36.5u
+xcsn fltn 0 cap_cmim w=36.5u l=36.5u
+

@@ -1,0 +1,32 @@
+* servo for .op, .ac and .noise benches: the servo's only feedback runs
+* through capacitors, so each cint gets 1 TH in series with a dc source that
+* holds the settled output (over 100 times the impedance of cint from 0.5 Hz
+* up). probes at the ota outputs are zero unless a loop-gain bench drives them.
+.param pvdm=0 pvcm=0 pidm=0 picm=0
+
+.subckt servo inp inn outp outn vcm ib vdd vss
+
+xrp1 inp rp1 pres
+xrp2 rp1 rp2 pres
+xrp3 rp2 rp3 pres
+xrp4 rp3 sump pres
+xrn1 inn rn1 pres
+xrn2 rn1 rn2 pres
+xrn3 rn2 rn3 pres
+xrn4 rn3 sumn pres
+
+xcip outp sump cap_cmim w=230.9u l=230.9u
+xcin outn sumn cap_cmim w=230.9u l=230.9u
+
+xota sump sumn drvn drvp vcm ib vdd vss ota_servo
+
+vprobep outp drvp dc 0 ac {pvcm+pvdm}
+vproben outn drvn dc 0 ac {pvcm-pvdm}
+iprobep 0 outp dc 0 ac {picm+pidm}
+iproben 0 outn dc 0 ac {picm-pidm}
+
+lfixp outp fixp 1T
+vfixp fixp sump dc {vservo/2}
+lfixn outn fixn 1T
+vfixn fixn sumn dc {-vservo/2}
+.ends
