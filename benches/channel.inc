@@ -1,11 +1,12 @@
 * channel with its bench sources; the deck sets voff, amp, ftone, trim,
-* held (1 holds the clock high, phase 1) and acin (ac drive of the input),
+* held (1 holds the clock high, phase 1), acin (ac drive of the input) and
+* ramp (1 ramps the supply up in 10 us from zero),
 * and includes spice/channel.spice with a servo
 
 .include benches/preset.inc
 
 * supply and reference
-vsupply vdd 0 {vdd}
+vsupply vdd 0 pwl(0 {vdd*(1-ramp)} 10u {vdd})
 iref vdd ibias dc 1u
 
 * clock through 1 kohm, high (phase 1) from t = 0

@@ -1,6 +1,6 @@
 kinetic-lead offset500: gain at 0 and at 500 mV of electrode offset
 
-.param voff=0 amp=1m ftone=100 trim=0 held=0 acin=0
+.param voff=0 amp=1m ftone=100 trim=0 held=0 acin=0 ramp=0
 .include spice/servo.spice
 .include spice/channel.spice
 .include benches/channel.inc

@@ -2,7 +2,7 @@
 * through capacitors, so each cint gets 1 TH in series with a dc source that
 * holds the settled output (over 100 times the impedance of cint from 0.5 Hz
 * up). probes at the ota outputs are zero unless a loop-gain bench drives them.
-.param pvdm=0 pvcm=0 pidm=0 picm=0
+.param svdm=0 svcm=0 sidm=0 sicm=0
 
 .subckt servo inp inn outp outn vcm ib vdd vss
 
@@ -20,10 +20,10 @@ xcin outn sumn cap_cmim w=230.9u l=230.9u
 
 xota sump sumn drvn drvp vcm ib vdd vss ota_servo
 
-vprobep outp drvp dc 0 ac {pvcm+pvdm}
-vproben outn drvn dc 0 ac {pvcm-pvdm}
-iprobep 0 outp dc 0 ac {picm+pidm}
-iproben 0 outn dc 0 ac {picm-pidm}
+vprobep outp drvp dc 0 ac {svcm+svdm}
+vproben outn drvn dc 0 ac {svcm-svdm}
+iprobep 0 outp dc 0 ac {sicm+sidm}
+iproben 0 outn dc 0 ac {sicm-sidm}
 
 lfixp outp fixp 1T
 vfixp fixp sump dc {vservo/2}

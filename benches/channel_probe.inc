@@ -1,0 +1,43 @@
+* bench copy of spice/channel.spice with loop-gain probes between the main
+* ota and its loads; keep it equal to the product netlist apart from the probes
+.param pvdm=0 pvcm=0 pidm=0 picm=0
+.subckt channel inp inn outp outn fltp fltn clk t4 t3 t2 t1 t0 ibias vdd vss
+
+* bias and clock
+xbias ibias ibm ibs ibd ibc vcm vdd vss bias
+xclock clk ibc c1 c1b c2 c2b vdd vss clkgen
+
+* input chopper, four units so that it settles cin as one unit settles cdsl
+xchin1 inp inn chp chn c1 c1b c2 c2b vdd vss chopper
+xchin2 inp inn chp chn c1 c1b c2 c2b vdd vss chopper
+xchin3 inp inn chp chn c1 c1b c2 c2b vdd vss chopper
+xchin4 inp inn chp chn c1 c1b c2 c2b vdd vss chopper
+
+* cin 20 pF
+xcinp chp vgp cap_cmim w=115.4u l=115.4u
+xcinn chn vgn cap_cmim w=115.4u l=115.4u
+
+* main amplifier and trim
+xota vgp vgn drvp drvn fp fn c1b c2b vcm ibm vdd vss ota
+vprobep outp drvp dc 0 ac {pvcm+pvdm}
+vproben outn drvn dc 0 ac {pvcm-pvdm}
+iprobep 0 outp dc 0 ac {picm+pidm}
+iproben 0 outn dc 0 ac {picm-pidm}
+xtrim t4 t3 t2 t1 t0 ibd fp fn vdd vss trimdac
+
+* feedback: chopper, cfb 200 fF, rfb across it
+xchfb outp outn fbp fbn c1 c1b c2 c2b vdd vss chopper
+xcfbp fbn vgp cap_cmim w=11.5u l=11.5u
+xcfbn fbp vgn cap_cmim w=11.5u l=11.5u
+xrfbp fbn vgp pres
+xrfbn fbp vgn pres
+
+* output filter
+xfilter outp outn fltp fltn vss lpf
+
+* dc servo through cdsl 5 pF
+xservo fltp fltn svp svn vcm ibs vdd vss servo
+xchdsl svp svn dsp dsn c1 c1b c2 c2b vdd vss chopper
+xcdslp dsp vgp cap_cmim w=57.7u l=57.7u
+xcdsln dsn vgn cap_cmim w=57.7u l=57.7u
+.ends
