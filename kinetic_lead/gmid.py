@@ -4,10 +4,11 @@ import argparse
 import csv
 import math
 import os
-import subprocess
 import sys
 
 import numpy as np
+
+from kinetic_lead import spice
 
 DEVICES = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
 LENGTHS_UM = [0.5, 1.0, 2.0, 4.0, 8.0]
@@ -26,19 +27,12 @@ class SweepError(ValueError):
     pass
 
 
-def kit_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SweepError("PDK_ROOT is not set")
-    models = os.path.join(root, "ihp-sg13g2", "libs.tech", "ngspice")
-    if not os.path.isdir(models):
-        raise SweepError(f"{models}: the IHP SG13G2 ngspice models are not there")
-    return models
-
-
 def sweep_deck(kind, length_um, corner, out):
     section, temp = CORNERS[corner]
-    models = kit_root()
+    try:
+        models = spice.kit_models()
+    except spice.SimulationError as error:
+        raise SweepError(str(error))
     device = DEVICES[kind]
     sign = 1 if kind == "nmos" else -1
     probe = f"@n.xm1.n{device}"
@@ -60,18 +54,11 @@ wrdata {out} {probe}[ids] {probe}[gm] {probe}[gds] {probe}[cgg]
 
 
 def run_sweep(kind, length_um, corner, folder):
-    os.makedirs(folder, exist_ok=True)
-    models = kit_root()
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ngbehavior=hsa\n"
-                     f"osdi {models}/osdi/psp103.osdi\n")
     name = f"{kind}_l{length_um:g}_{corner}"
-    with open(os.path.join(folder, name + ".sp"), "w") as handle:
-        handle.write(sweep_deck(kind, length_um, corner, name + ".dat"))
-    result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder,
-                            capture_output=True, text=True, timeout=300)
-    if result.returncode != 0:
-        raise SweepError(f"ngspice failed on {name}: {result.stderr[-500:]}")
+    try:
+        spice.run(sweep_deck(kind, length_um, corner, name + ".dat"), name, folder, timeout=300)
+    except spice.SimulationError as error:
+        raise SweepError(str(error))
     return os.path.join(folder, name + ".dat")
 
 

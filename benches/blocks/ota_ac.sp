@@ -1,0 +1,78 @@
+* ota loop gain, noise and current, choppers held in phase 1
+vdd vdd 0 {vdd}
+vcm vcm 0 dc {vdd/2} ac 0
+iib vdd ib 1u
+vc1b c1b 0 0
+vc2b c2b 0 {vdd}
+xo vgp vgq outp outn fp fn c1b c2b vcm ib vdd 0 ota
+
+* input network
+vnoise vgp vgpi dc 0
+vsig sig 0 dc 0
+cinp vgpi sig 20p
+cinn vgq 0 20p
+cdslp vgpi 0 5p
+cdsln vgq 0 5p
+
+* feedback through the loop break: dc closed by 1 TH, ac driven from the injection
+cfbp fbp vgq 200f
+cfbn fbn vgpi 200f
+lrfbp fbp vgq 1e12
+lrfbn fbn vgpi 1e12
+lbrkp outp fbp 1e12
+lbrkn outn fbn 1e12
+vinjp injp 0 dc 0 ac 0.5
+vinjn injn 0 dc 0 ac -0.5
+cbrkp injp fbp 1
+cbrkn injn fbn 1
+
+* loads, with the feedback capacitors mirrored onto the outputs
+clp outp 0 5p
+cln outn 0 5p
+cfbloadp outp 0 200f
+cfbloadn outn 0 200f
+
+.control
+set num_threads=1
+op
+let idd_ua = -i(vdd)*1e6
+let gm1_us = @n.xo.xmi1.nsg13_hv_pmos[gm]*1e6
+let id1_ua = @n.xo.xmi1.nsg13_hv_pmos[ids]*1e6
+let gmid1 = gm1_us/id1_ua
+let vgs1 = @n.xo.xmi1.nsg13_hv_pmos[vgs]
+let outcm = (v(outp)+v(outn))/2
+let outdm = v(outp)-v(outn)
+let cdb1_ff = @n.xo.xmi1.nsg13_hv_pmos[cjd]*1e15
+print idd_ua gm1_us id1_ua gmid1 vgs1 outcm outdm
+
+ac dec 40 1 100meg
+let tdm = -(v(outp)-v(outn))/(v(fbp)-v(fbn))
+let tdb = db(tdm)
+let tph = 180/pi*cph(tdm)
+meas ac dm_ugf_hz when tdb=0 fall=1
+meas ac dm_phase find tph at=dm_ugf_hz
+meas ac dm_dc_db find tdb at=1
+let dm_deg = 180 + dm_phase
+print dm_deg
+
+alter vinjp ac=0
+alter vinjn ac=0
+alter vcm ac=1
+ac dec 40 1 100meg
+let hcm = (v(outp)+v(outn))/2
+let tcm = hcm/(1-hcm)
+let tcdb = db(tcm)
+let tcph = 180/pi*cph(tcm)
+meas ac cm_ugf_hz when tcdb=0 fall=1
+meas ac cm_phase find tcph at=cm_ugf_hz
+let cm_deg = 180 + cm_phase
+print cm_deg
+
+alter vcm ac=0
+noise v(outp,outn) vnoise dec 20 100 100k
+setplot noise1
+meas noise vn_ota_4k find inoise_spectrum at=4k
+let vn_ota_nv = vn_ota_4k*1e9
+print vn_ota_nv
+.endc
+.end

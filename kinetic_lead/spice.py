@@ -1,0 +1,43 @@
+"""ngspice runs with the kit's compiled device models."""
+
+import os
+import subprocess
+
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def kit_models():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set")
+    models = os.path.join(root, "ihp-sg13g2", "libs.tech", "ngspice")
+    if not os.path.isdir(models):
+        raise SimulationError(f"{models}: the IHP SG13G2 ngspice models are not there")
+    return models
+
+
+def run(deck_text, name, folder, timeout=1800):
+    """Write and run one deck in folder; returns the log text."""
+    os.makedirs(folder, exist_ok=True)
+    models = kit_models()
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+        for library in OSDI:
+            handle.write(f"osdi {models}/osdi/{library}\n")
+    with open(os.path.join(folder, name + ".sp"), "w") as handle:
+        handle.write(deck_text)
+    try:
+        result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder,
+                                capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice ran past {timeout} s")
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, name + ".log"), "w") as handle:
+        handle.write(log)
+    if result.returncode != 0 or "error" in result.stderr.lower():
+        raise SimulationError(f"{name}: ngspice failed, see {folder}/{name}.log")
+    return log
