@@ -22,8 +22,8 @@ xtrim t4 t3 t2 t1 t0 ibd fp fn vdd vss trimdac
 xchfb outp outn fbp fbn c1 c1b c2 c2b vdd vss chopper
 xcfbp fbn vgp cap_cmim w=11.5u l=11.5u
 xcfbn fbp vgn cap_cmim w=11.5u l=11.5u
-xrfbp fbn vgp pres
-xrfbn fbp vgn pres
+xrfbp fbn vgp fbn pres
+xrfbn fbp vgn fbp pres
 
 * output filter
 xfilter outp outn fltp fltn vss lpf

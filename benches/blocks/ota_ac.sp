@@ -1,4 +1,4 @@
-* ota loop gain, noise and current, choppers held in phase 1
+ota loop gain, noise and current, choppers held in phase 1
 vdd vdd 0 {vdd}
 vcm vcm 0 dc {vdd/2} ac 0
 iib vdd ib 1u
@@ -7,8 +7,8 @@ vc2b c2b 0 {vdd}
 xo vgp vgq outp outn fp fn c1b c2b vcm ib vdd 0 ota
 
 * input network
-vnoise vgp vgpi dc 0
-vsig sig 0 dc 0
+vnoise vgp vgpi dc 0 ac 0
+vsig sig 0 dc 0 ac 0
 cinp vgpi sig 20p
 cinn vgq 0 20p
 cdslp vgpi 0 5p
@@ -26,11 +26,15 @@ vinjn injn 0 dc 0 ac -0.5
 cbrkp injp fbp 1
 cbrkn injn fbn 1
 
-* loads, with the feedback capacitors mirrored onto the outputs
-clp outp 0 5p
-cln outn 0 5p
+* loads: output filter with its sampling capacitors, the feedback
+* capacitors mirrored onto the outputs, chopper and wiring
+xfilter outp outn fltp fltn 0 lpf
+xcsp fltp 0 cap_cmim w=36.5u l=36.5u
+xcsn fltn 0 cap_cmim w=36.5u l=36.5u
 cfbloadp outp 0 200f
 cfbloadn outn 0 200f
+cwp outp 0 0.3p
+cwn outn 0 0.3p
 
 .control
 set num_threads=1
@@ -69,10 +73,11 @@ let cm_deg = 180 + cm_phase
 print cm_deg
 
 alter vcm ac=0
-noise v(outp,outn) vnoise dec 20 100 100k
-setplot noise1
-meas noise vn_ota_4k find inoise_spectrum at=4k
-let vn_ota_nv = vn_ota_4k*1e9
+noise v(outp,outn) vnoise lin 1 4k 4k
+let vn_ota_nv = inoise_spectrum*1e9
 print vn_ota_nv
+noise v(outp,outn) vsig lin 1 4k 4k
+let vn_cin_nv = inoise_spectrum*1e9
+print vn_cin_nv
 .endc
 .end
