@@ -1,1 +1,81 @@
-* PLACEHOLDER: before writing this block read /tmp/brief_common.md (project conventions: bias current direction, vcm, clock phases, how to simulate with signoff sim and a scratch config, style rules, time limit). Replace this whole file with the block.
+.subckt ota_servo inp inn outp outn vcm ib vdd vss
+
+* bias
+xmb0 ib ib vss vss sg13_hv_nmos w=12.5u l=100u
+xmb1 vbp ib vss vss sg13_hv_nmos w=12.5u l=100u
+xmb2 vbp vbp vdd vdd sg13_hv_pmos w=20u l=40u
+xmb3 vbc vbp vdd vdd sg13_hv_pmos w=10u l=40u
+xmb4 vbc vbc vss vss sg13_hv_nmos w=0.6u l=24u
+xmb5 vbpc ib vss vss sg13_hv_nmos w=6.25u l=100u
+xmb6 vbpc vbpc vdd vdd sg13_hv_pmos w=1u l=16u
+
+* input pair and tail
+xmt tail vbp vdd vdd sg13_hv_pmos w=20u l=40u
+xmi1 fp inp tail tail sg13_hv_pmos w=400u l=20u ng=20
+xmi2 fn inn tail tail sg13_hv_pmos w=400u l=20u ng=20
+
+* sinks
+xms1 fp ib vss vss sg13_hv_nmos w=3.1u l=100u
+xms2 fn ib vss vss sg13_hv_nmos w=3.1u l=100u
+xmk1 fp cmx vss vss sg13_hv_nmos w=6.9u l=100u
+xmk2 fn cmx vss vss sg13_hv_nmos w=6.9u l=100u
+
+* cascodes and loads
+xmnc1 bp vbc fp vss sg13_hv_nmos w=4u l=1u
+xmnc2 bn vbc fn vss sg13_hv_nmos w=4u l=1u
+xmpc1 ap vbpc tp vdd sg13_hv_pmos w=4u l=1u
+xmpc2 an vbpc tn vdd sg13_hv_pmos w=4u l=1u
+xml1 tp vbp vdd vdd sg13_hv_pmos w=6u l=40u
+xml2 tn vbp vdd vdd sg13_hv_pmos w=6u l=40u
+
+* floating class-ab sources
+xmfp1 bp vbfp ap vdd sg13_hv_pmos w=1u l=2u
+xmfn1 ap vbfn bp vss sg13_hv_nmos w=0.5u l=2u
+xmfp2 bn vbfp an vdd sg13_hv_pmos w=1u l=2u
+xmfn2 an vbfn bn vss sg13_hv_nmos w=0.5u l=2u
+
+* translinear references
+xmq1 q1 q1 vdd vdd sg13_hv_pmos w=2u l=1u
+xmq2 vbfp vbfp q1 vdd sg13_hv_pmos w=1.33u l=1u
+xmq3 vbfp ib vss vss sg13_hv_nmos w=6.25u l=100u
+xmr1 r1 r1 vss vss sg13_hv_nmos w=1u l=1u
+xmr2 vbfn vbfn r1 vss sg13_hv_nmos w=0.67u l=1u
+xmr3 vbfn vbp vdd vdd sg13_hv_pmos w=10u l=40u
+
+* output stages
+xmop1 outp ap vdd vdd sg13_hv_pmos w=6u l=1u
+xmon1 outp bp vss vss sg13_hv_nmos w=3u l=1u
+xmop2 outn an vdd vdd sg13_hv_pmos w=6u l=1u
+xmon2 outn bn vss vss sg13_hv_nmos w=3u l=1u
+
+* miller compensation
+xcap1 outp ap cap_cmim w=57u l=57u
+xcbp1 outp bp cap_cmim w=57u l=57u
+xcap2 outn an cap_cmim w=57u l=57u
+xcbp2 outn bn cap_cmim w=57u l=57u
+
+* cmfb
+* the outputs swing 1 v each way, past any pair's linear range, so their
+* mean is sensed on rhigh, 5 mohm a side, and compared with vcm by one pair
+xrsp1 outp sp1 vss rhigh w=0.5u l=153u b=0
+xrsp2 sp1 sp2 vss rhigh w=0.5u l=153u b=0
+xrsp3 sp2 sp3 vss rhigh w=0.5u l=153u b=0
+xrsp4 sp3 sp4 vss rhigh w=0.5u l=153u b=0
+xrsp5 sp4 sp5 vss rhigh w=0.5u l=153u b=0
+xrsp6 sp5 cms vss rhigh w=0.5u l=153u b=0
+xrsn1 outn sn1 vss rhigh w=0.5u l=153u b=0
+xrsn2 sn1 sn2 vss rhigh w=0.5u l=153u b=0
+xrsn3 sn2 sn3 vss rhigh w=0.5u l=153u b=0
+xrsn4 sn3 sn4 vss rhigh w=0.5u l=153u b=0
+xrsn5 sn4 sn5 vss rhigh w=0.5u l=153u b=0
+xrsn6 sn5 cms vss rhigh w=0.5u l=153u b=0
+xmct1 cta vbp vdd vdd sg13_hv_pmos w=10u l=40u
+xmct2 ctb vbp vdd vdd sg13_hv_pmos w=10u l=40u
+xrcd1 cta ctm vss rhigh w=0.5u l=184u b=0
+xrcd2 ctm ctb vss rhigh w=0.5u l=184u b=0
+xmca cmx cms cta cta sg13_hv_pmos w=4u l=8u
+xmcb cmy vcm ctb ctb sg13_hv_pmos w=4u l=8u
+xmcx cmx cmx vss vss sg13_hv_nmos w=6.25u l=100u
+xmcy cmy cmy vss vss sg13_hv_nmos w=6.25u l=100u
+
+.ends

@@ -1,12 +1,11 @@
 clkgen phases, gap and supply current
-.param vh={vdd}
 vdd vdd 0 {vdd}
 iib vdd ib dc 1u
-vclk clkin 0 pulse(0 {vh} 10u 5n 5n 125u 250u)
+vclk clkin 0 pulse(0 {vdd} 5u 5n 5n 125u 250u)
 rclk clkin clk 1k
 x1 clk ib c1 c1b c2 c2b vdd 0 clkgen
 
-* six chopper units and wiring per phase
+* six chopper units
 vap ap 0 {vdd/2+1}
 van an 0 {vdd/2-1}
 xl1 ap an b1p b1n c1 c1b c2 c2b vdd 0 chopper
@@ -27,69 +26,124 @@ cb5p b5p 0 5p
 cb5n b5n 0 5p
 cb6p b6p 0 5p
 cb6n b6n 0 5p
+
+* internal chopper of the main ota
+vfold fold 0 {vdd/2}
+xm1 fold c1b fold 0 sg13_hv_nmos w=4u l=0.45u
+xm2 fold c1b fold 0 sg13_hv_nmos w=4u l=0.45u
+xm3 fold c2b fold 0 sg13_hv_nmos w=4u l=0.45u
+xm4 fold c2b fold 0 sg13_hv_nmos w=4u l=0.45u
+
+* wiring
 cw1 c1 0 0.3p
 cw1b c1b 0 0.3p
 cw2 c2 0 0.3p
 cw2b c2b 0 0.3p
 
-.options method=gear reltol=1e-4
-.tran 1n 760u
-.save v(clk) v(c1) v(c1b) v(c2) v(c2b) i(vdd)
+* second copy powered up by a 10 us ramp
+vramp vr 0 pwl(0 0 10u {vdd})
+iib2 vr ibr dc 1u
+x2 clk ibr r1 r1b r2 r2b vr 0 clkgen
+cr1 r1 0 0.3p
+cr1b r1b 0 0.3p
+cr2 r2 0 0.3p
+cr2b r2b 0 0.3p
+
+.tran 20n 265u 0 100n
+.save v(vdd) v(clk) v(c1) v(c1b) v(c2) v(c2b) i(vdd) v(r1) v(r1b) v(r2) v(r2b)
 
 .control
 set num_threads=1
 run
-let vh = v(c1b)[0] + v(c1)[0]
+let vh = v(vdd)[0]
 let vm = vh / 2
 let v10 = 0.1 * vh
 let v90 = 0.9 * vh
 
-* clock rising edge at 510 us, falling at 635 us
-meas tran t_c2_fall when v(c2)=vm fall=1 from=505u to=520u
-meas tran t_c1_rise when v(c1)=vm rise=1 from=505u to=520u
-meas tran t_c1_fall when v(c1)=vm fall=1 from=630u to=645u
-meas tran t_c2_rise when v(c2)=vm rise=1 from=630u to=645u
+* clock rises at 5 us and 255 us, falls at 130 us
+meas tran t_c2_fall when v(c2)=vm fall=1 from=254u to=265u
+meas tran t_c1_rise when v(c1)=vm rise=1 from=254u to=265u
+meas tran t_c1_fall when v(c1)=vm fall=1 from=129u to=140u
+meas tran t_c2_rise when v(c2)=vm rise=1 from=129u to=140u
 let gap_rise_ns = (t_c1_rise - t_c2_fall) / 1n
 let gap_fall_ns = (t_c2_rise - t_c1_fall) / 1n
 
 * complement skew
-meas tran t_c1b_rise when v(c1b)=vm rise=1 from=630u to=645u
-meas tran t_c1b_fall when v(c1b)=vm fall=1 from=505u to=520u
-meas tran t_c2b_rise when v(c2b)=vm rise=1 from=505u to=520u
-meas tran t_c2b_fall when v(c2b)=vm fall=1 from=630u to=645u
-let skew1_off_ns = (t_c1b_rise - t_c1_fall) / 1n
+meas tran t_c1b_fall when v(c1b)=vm fall=1 from=254u to=265u
+meas tran t_c2b_rise when v(c2b)=vm rise=1 from=254u to=265u
+meas tran t_c1b_rise when v(c1b)=vm rise=1 from=129u to=140u
+meas tran t_c2b_fall when v(c2b)=vm fall=1 from=129u to=140u
 let skew1_on_ns = (t_c1b_fall - t_c1_rise) / 1n
-let skew2_off_ns = (t_c2b_rise - t_c2_fall) / 1n
+let skew1_off_ns = (t_c1b_rise - t_c1_fall) / 1n
 let skew2_on_ns = (t_c2b_fall - t_c2_rise) / 1n
+let skew2_off_ns = (t_c2b_rise - t_c2_fall) / 1n
 
 * edge times, 10 to 90 %
-meas tran t1 when v(c1)=v10 rise=1 from=505u to=520u
-meas tran t2 when v(c1)=v90 rise=1 from=505u to=520u
-meas tran t3 when v(c1)=v90 fall=1 from=630u to=645u
-meas tran t4 when v(c1)=v10 fall=1 from=630u to=645u
-meas tran t5 when v(c1b)=v90 fall=1 from=505u to=520u
-meas tran t6 when v(c1b)=v10 fall=1 from=505u to=520u
-let c1_rise_ns = (t2 - t1) / 1n
-let c1_fall_ns = (t4 - t3) / 1n
-let c1b_fall_ns = (t6 - t5) / 1n
+meas tran t_a when v(c1)=v10 rise=1 from=254u to=265u
+meas tran t_b when v(c1)=v90 rise=1 from=254u to=265u
+meas tran t_c when v(c1)=v90 fall=1 from=129u to=140u
+meas tran t_d when v(c1)=v10 fall=1 from=129u to=140u
+let c1_rise_ns = (t_b - t_a) / 1n
+let c1_fall_ns = (t_d - t_c) / 1n
+meas tran t_e when v(c1b)=v90 fall=1 from=254u to=265u
+meas tran t_f when v(c1b)=v10 fall=1 from=254u to=265u
+meas tran t_g when v(c1b)=v10 rise=1 from=129u to=140u
+meas tran t_h when v(c1b)=v90 rise=1 from=129u to=140u
+let c1b_fall_ns = (t_f - t_e) / 1n
+let c1b_rise_ns = (t_h - t_g) / 1n
+meas tran t_i when v(c2)=v10 rise=1 from=129u to=140u
+meas tran t_j when v(c2)=v90 rise=1 from=129u to=140u
+meas tran t_k when v(c2)=v90 fall=1 from=254u to=265u
+meas tran t_l when v(c2)=v10 fall=1 from=254u to=265u
+let c2_rise_ns = (t_j - t_i) / 1n
+let c2_fall_ns = (t_l - t_k) / 1n
+meas tran t_m when v(c2b)=v90 fall=1 from=129u to=140u
+meas tran t_n when v(c2b)=v10 fall=1 from=129u to=140u
+meas tran t_o when v(c2b)=v10 rise=1 from=254u to=265u
+meas tran t_p when v(c2b)=v90 rise=1 from=254u to=265u
+let c2b_fall_ns = (t_n - t_m) / 1n
+let c2b_rise_ns = (t_p - t_o) / 1n
 
-* both complements high inside the gap
-meas tran c1b_gap find v(c1b) at={(t_c2_fall + t_c1_rise) / 2}
-meas tran c2b_gap find v(c2b) at={(t_c2_fall + t_c1_rise) / 2}
+* c1b and c2b never both low
+let both_low = v(c1b) + v(c2b)
+let cb_sum_min = vecmin(both_low)
 
-* average over two whole periods, bias current included
-meas tran iavg avg i(vdd) from=260u to=760u
+* ramped copy, summed error of all phases, clock high then low then high
+let ramp_err = 0
+foreach tc 60u 180u 262u
+  meas tran q1 find v(r1) at=$tc
+  meas tran q1b find v(r1b) at=$tc
+  meas tran q2 find v(r2) at=$tc
+  meas tran q2b find v(r2b) at=$tc
+  meas tran qclk find v(clk) at=$tc
+  if qclk > vm
+    let ramp_err = ramp_err + abs(vh - q1) + abs(q1b) + abs(q2) + abs(vh - q2b)
+  else
+    let ramp_err = ramp_err + abs(q1) + abs(vh - q1b) + abs(vh - q2) + abs(q2b)
+  end
+end
+let ramp_err_mv = ramp_err / 1m
+
+* one whole period, bias included
+meas tran iavg avg i(vdd) from=5u to=255u
 let idd_ua = -iavg / 1u
 
 echo "gap_rise_ns = $&gap_rise_ns"
 echo "gap_fall_ns = $&gap_fall_ns"
-echo "skew1_off_ns = $&skew1_off_ns"
 echo "skew1_on_ns = $&skew1_on_ns"
-echo "skew2_off_ns = $&skew2_off_ns"
+echo "skew1_off_ns = $&skew1_off_ns"
 echo "skew2_on_ns = $&skew2_on_ns"
+echo "skew2_off_ns = $&skew2_off_ns"
 echo "c1_rise_ns = $&c1_rise_ns"
 echo "c1_fall_ns = $&c1_fall_ns"
+echo "c1b_rise_ns = $&c1b_rise_ns"
 echo "c1b_fall_ns = $&c1b_fall_ns"
+echo "c2_rise_ns = $&c2_rise_ns"
+echo "c2_fall_ns = $&c2_fall_ns"
+echo "c2b_rise_ns = $&c2b_rise_ns"
+echo "c2b_fall_ns = $&c2b_fall_ns"
+echo "cb_sum_min = $&cb_sum_min"
+echo "ramp_err_mv = $&ramp_err_mv"
 echo "idd_ua = $&idd_ua"
 .endc
 .end
