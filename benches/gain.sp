@@ -1,7 +1,7 @@
 kinetic-lead gain: 1 mV at 100 Hz on 300 mV of electrode offset
 
 .param voff=0.3 amp=1m ftone=100 trim=0 held=0 acin=0 ramp=0
-.include spice/servo.spice
+.include benches/servo_dc.inc
 .include spice/channel.spice
 .include benches/channel.inc
 .include benches/settled.inc

@@ -1,7 +1,7 @@
 kinetic-lead idd: supply current with the clock running
 
 .param voff=0.3 amp=0 ftone=100 trim=0 held=0 acin=0 ramp=0
-.include spice/servo.spice
+.include benches/servo_dc.inc
 .include spice/channel.spice
 .include benches/channel.inc
 .include benches/settled.inc

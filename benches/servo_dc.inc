@@ -1,7 +1,10 @@
-* servo for .op, .ac and .noise benches: the servo's only feedback runs
-* through capacitors, so each cint gets 1 TH in series with a dc source that
-* holds the settled output (over 100 times the impedance of cint from 0.5 Hz
-* up). probes at the ota outputs are zero unless a loop-gain bench drives them.
+* servo with its dc fixture, for every bench that starts settled: the servo's
+* only feedback runs through capacitors, so each cint gets 1 TH in series with
+* a dc source that holds the settled output (over 100 times the impedance of
+* cint from 0.5 Hz up). In a transient the inductor's current stays frozen, so
+* the servo still integrates. The noiseless 1 gohm in series carries no dc
+* current and lets the operating point converge. Probes at the ota outputs are
+* zero unless a loop-gain bench drives them.
 .param svdm=0 svcm=0 sidm=0 sicm=0
 
 .subckt servo inp inn outp outn vcm ib vdd vss
@@ -26,7 +29,9 @@ iprobep 0 outp dc 0 ac {sicm+sidm}
 iproben 0 outn dc 0 ac {sicm-sidm}
 
 lfixp outp fixp 1T
-vfixp fixp sump dc {vservo/2}
+rfixp fixp fixq 1g noisy=0
+vfixp fixq sump dc {vservo/2}
 lfixn outn fixn 1T
-vfixn fixn sumn dc {-vservo/2}
+rfixn fixn fixm 1g noisy=0
+vfixn fixm sumn dc {-vservo/2}
 .ends
