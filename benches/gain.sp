@@ -6,7 +6,7 @@ kinetic-lead gain: 1 mV at 100 Hz on 300 mV of electrode offset
 .include benches/channel.inc
 .include benches/settled.inc
 
-.save v(outp) v(outn)
+.save v(outp) v(outn) v(xch.svp) v(xch.svn)
 .control
 tran 0.5u 12m
 let diff = v(outp) - v(outn)

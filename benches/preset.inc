@@ -5,4 +5,3 @@
 .param ielec={voff/(zin+2*relec)}
 .param voffeff={voff*zin/(zin+2*relec)}
 .param vservo={-(cin/cdsl)*voffeff}
-.param vshift=0

@@ -1,8 +1,13 @@
 """Trim search: the ripple bench's command.
 
-Codes +15 and -15 are simulated first at 27 C and 3.3 V and must bracket the
-untrimmed signed ripple. Successive approximation on the sign of the fitted
-ripple then picks the code, which is judged at the corner's own conditions.
+The untrimmed channel is simulated first at 27 C and 3.3 V; a channel whose
+output mean is outside the settled window is not searched, since its ripple
+fit means nothing. Codes +15 and -15 must then bracket the untrimmed signed
+ripple. Successive approximation on the sign of the fitted ripple picks the
+code, which is judged at the corner's own conditions.
+
+The residual offset after the filter is not computed here: it needs an
+operating point of a lone servo with its fixture, which is not built yet.
 """
 
 import argparse
@@ -21,7 +26,6 @@ WINDOWS = [(0.5e-3, 1.0e-3), (1.0e-3, 1.5e-3)]
 AGREEMENT = 0.1
 AGREEMENT_FLOOR_V = 20e-6
 OFFSET_V = 0.3
-SHIFT_V = 0.02
 SEARCH_TEMP = 27
 SEARCH_VDD = 3.3
 
@@ -38,18 +42,17 @@ def header_at(text, temp, vdd):
     return re.sub(r"^\.param\s+vdd\s*=.*$", f".param vdd={vdd}", text, flags=re.M)
 
 
-def deck(header, netlist, root, code, shift, stop, data):
+def deck(header, netlist, root, code, stop, data):
     include = lambda path: f".include {os.path.join(root, path)}"
     return "\n".join([
         f"ripple step, trim {code}",
         header,
         f".include {netlist}",
         f".param voff={OFFSET_V} amp=0 ftone=100 trim={code} held=0 acin=0 ramp=0",
-        include("spice/servo.spice"),
+        include("benches/servo_dc.inc"),
         include("spice/channel.spice"),
         include("benches/channel.inc"),
         include("benches/settled.inc"),
-        f".param vshift={shift}",
         ".save v(outp) v(outn) v(fltp) v(fltn) v(xch.svp) v(xch.svn)",
         ".control",
         f"tran 0.5u {stop}",
@@ -113,20 +116,17 @@ def search(measure):
     return code, log, "sign change found"
 
 
-def residual(runs):
-    """Input-referred filtered offset at the preset where the servo stops drifting."""
-    (shift_a, slope_a, mean_a), (shift_b, slope_b, mean_b) = runs
-    if slope_a == slope_b:
-        raise TrimError("servo drift does not depend on its preset")
-    share = -slope_a / (slope_b - slope_a)
-    return (mean_a + share * (mean_b - mean_a)) / GAIN
-
-
-def drift_and_mean(data):
-    time, filtered, servo = data[:, 0], data[:, 2], data[:, 3]
-    keep = time >= WINDOWS[0][0]
-    slope = np.polyfit(time[keep], servo[keep], 1)[0]
-    return slope, float(np.average(filtered[keep], weights=np.gradient(time[keep])))
+def settled_mean(time, diff):
+    """Mean of outp - outn over the fit windows; refuses an unsettled channel."""
+    keep = (time >= WINDOWS[0][0]) & (time <= WINDOWS[-1][1])
+    if keep.sum() < 2:
+        raise TrimError("no time points in the fit windows")
+    mean = float(np.average(diff[keep], weights=np.gradient(time[keep])))
+    if abs(mean) > fit.SETTLED_MEAN_V:
+        raise TrimError(f"mean of outp - outn is {mean * 1e3:.1f} mV, over "
+                        f"{fit.SETTLED_MEAN_V * 1e3:.0f} mV: the channel is not settled, "
+                        f"so its ripple is not searched")
+    return mean
 
 
 def main(argv=None):
@@ -144,28 +144,25 @@ def main(argv=None):
     root = os.getcwd()
     stop = WINDOWS[-1][1]
 
-    def simulate(name, text_header, code, shift):
-        spice.run(deck(text_header, netlist, root, code, shift, stop, name + ".dat"), name, folder)
+    def simulate(name, text_header, code):
+        spice.run(deck(text_header, netlist, root, code, stop, name + ".dat"), name, folder)
         return read_columns(os.path.join(folder, name + ".dat"), 3)
 
     try:
         search_header = header_at(header, SEARCH_TEMP, SEARCH_VDD)
 
         def measure(code):
-            data = simulate(f"search_{code:+d}", search_header, code, 0.0)
+            data = simulate(f"search_{code:+d}", search_header, code)
+            if code == 0:
+                settled_mean(data[:, 0], data[:, 1])
             value = signed_ripple(data[:, 0], data[:, 1])
             print(f"search code {code:+d}: signed ripple {value * 1e3:.5f} mV")
             return value
 
         code, log, how = search(measure)
         print(f"search: {how}, code {code:+d}")
-        runs = []
-        for shift in (0.0, SHIFT_V):
-            data = simulate(f"corner_{'preset' if shift == 0 else 'shifted'}", header, code, shift)
-            if shift == 0.0:
-                trimmed = signed_ripple(data[:, 0], data[:, 1])
-            runs.append((shift, *drift_and_mean(data)))
-        offset = residual(runs)
+        data = simulate("corner", header, code)
+        trimmed = signed_ripple(data[:, 0], data[:, 1])
     except (TrimError, fit.FitError, spice.SimulationError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
@@ -173,7 +170,6 @@ def main(argv=None):
     print(f"ripple_untrimmed_mv = {abs(log[0]) * 1e3:.5f}")
     print(f"ripple_mv = {abs(trimmed) * 1e3:.5f}")
     print(f"trim_code = {code}")
-    print(f"residual_uv = {abs(offset) * 1e6:.3f}")
     return 0
 
 

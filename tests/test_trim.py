@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from kinetic_lead import trim
@@ -34,13 +35,11 @@ def test_search_refuses_codes_that_do_not_bracket():
         trim.search(lambda code: values.get(code, 0.0))
 
 
-def test_residual_interpolates_to_zero_drift_in_both_orders():
-    first = (0.0, 2.0, 10e-3)
-    second = (0.02, -2.0, -10e-3)
-    assert trim.residual([first, second]) == pytest.approx(0.0, abs=1e-12)
-    shifted = (0.02, -6.0, 30e-3)
-    assert trim.residual([first, shifted]) == pytest.approx(15e-3 / 100)
-    assert trim.residual([shifted, first]) == pytest.approx(15e-3 / 100)
+def test_unsettled_channel_is_not_searched():
+    time = np.linspace(0, 1.5e-3, 301)
+    with pytest.raises(trim.TrimError, match="not settled"):
+        trim.settled_mean(time, np.full_like(time, 0.3))
+    assert trim.settled_mean(time, np.full_like(time, 0.01)) == pytest.approx(0.01)
 
 
 def test_header_needs_temperature_and_supply():

@@ -1,0 +1,38 @@
+"""The bench copies of the channel and the servo must stay equal to the product
+netlists apart from their loop-gain probes and the servo's dc fixture."""
+
+import os
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def devices(path, skip=()):
+    """Device and .subckt lines without comments, blank lines and skipped names."""
+    lines = []
+    with open(os.path.join(ROOT, path)) as handle:
+        for line in handle:
+            text = line.split(";")[0].strip()
+            if not text or text.startswith("*") or text.startswith(".param"):
+                continue
+            if text.split()[0].lower() in skip:
+                continue
+            lines.append(" ".join(text.split()).lower())
+    return lines
+
+
+def test_channel_probe_copy_differs_only_by_probes():
+    product = devices("spice/channel.spice")
+    probes = ("vprobep", "vproben", "iprobep", "iproben")
+    copy = devices("benches/channel_probe.inc", probes)
+    # the probe copy renames the ota outputs drvp and drvn and rejoins them through the probes
+    copy = [line.replace(" drvp drvn ", " outp outn ") for line in copy]
+    assert copy == product
+
+
+def test_servo_fixture_copy_differs_only_by_probes_and_fixture():
+    product = devices("spice/servo.spice")
+    extra = ("vprobep", "vproben", "iprobep", "iproben",
+             "lfixp", "rfixp", "vfixp", "lfixn", "rfixn", "vfixn")
+    copy = devices("benches/servo_dc.inc", extra)
+    copy = [line.replace(" drvn drvp ", " outn outp ") for line in copy]
+    assert copy == product
