@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel plan was reviewed before design work by reading the specification and the plan and working concrete cases through them. The table keeps each fault that was shown, with its fix and the test or run that covers it. A second review added case 10, which changed the servo.
+The channel plan was reviewed before design work by reading the specification and the plan and working concrete cases through them. The table keeps each fault that was shown, with its fix and the test or run that covers it. A second review added cases 10 to 15, which changed the servo and its benches.
 
 .. list-table::
    :header-rows: 1
@@ -62,3 +62,28 @@ The channel plan was reviewed before design work by reading the specification an
      - serious
      - The servo chopper and the servo OTA's internal chopper are removed. The servo OTA's input pair is sized for low 1/f noise and offset instead, and its 0.5 to 100 Hz noise from .noise enters the budget. Removing the switched capacitance also removes the leak of case 3.
      - ``spice/servo.spice`` has no chopper; the servo OTA's .noise bench in ``benches/blocks`` gives its baseband noise
+   * - 11
+     - Gain bench, typical, trim code of 6 LSB or more. With only the servo output preset, the held-chopper operating point leaves the main OTA's offset on the servo's summing nodes through Rint; at release the servo output steps by it and the main output moves by about 25 times the offset for the whole run, past the fit's 50 mV check.
+     - serious
+     - The servo's DC fixture (1 TH and a noiseless 1 GOhm in series with a DC source across each Cint) stays in every settled transient; ``benches/settled.inc`` presets the electrodes and pins the capacitor-only nodes for the operating point.
+     - ``benches/servo_dc.inc`` in the gain, offset500, idd and ripple benches; ``tests/test_bench_copies.py``. The run with trim code +15 is not recorded yet: at code 0 the gain transient is not settled (see ``doc/failures.rst``).
+   * - 12
+     - Noise row. With the servo unchopped, most of the noise power (servo OTA 1/f noise, Rint) lies at baseband, which the 3 to 5 kHz floor with held choppers cannot see.
+     - serious
+     - The noise row judges the root sum of squares of the white-floor estimate and the servo's baseband noise from a .noise of a lone servo, referred through Cdsl/Cin.
+     - noise row; not built yet (``signoff/pending``). The servo OTA's own .noise gives 1.64 uVrms at its input from 0.5 to 100 Hz.
+   * - 13
+     - Fast corner, 70 C. Pseudo-resistors fall by one to two decades; an Rint of 1 to 3 GOhm would put the servo corner at tens of hertz.
+     - serious
+     - Rint is a chain of four units of the Rfb pseudo-resistor, which is at least 2 GOhm at that corner for Cfb's 400 Hz limit.
+     - pres block bench: 7.0 GOhm a unit at fast and 70 C, so Rint is about 28 GOhm. The pres bench's rint_gohm and servo_corner_hz are not built yet (``signoff/pending``).
+   * - 14
+     - pm_servo. A quarter-scale copy of the main OTA sees a feedback factor near one and picofarads of load, and its margin falls to about 13 degrees.
+     - moderate
+     - ota_servo has its own Miller compensation for that loop.
+     - servo OTA block bench: 63.1 degrees differential, 79.7 common mode. pm_servo in the channel fails in its operating point (``signoff/pending``).
+   * - 15
+     - Residual offset. A 10 uV residual drives 6 fA through Rint and a drift below ngspice's default tolerances, so a drift method reports solver tolerance.
+     - moderate
+     - residual_uv comes from an operating point of a lone servo with the fixture: the input at which the fixture carries no current.
+     - not built yet; the drift method is removed from the trim search (``signoff/pending``)

@@ -1,0 +1,138 @@
+Design failures
+===============
+
+Each failure met while designing the channel, with its cause and its fix.
+Figures are from ``signoff sim`` at the typical corner unless a corner is
+named; the commit that carries the fix holds the figures in its message.
+
+Main OTA common-mode loop at -6 degrees
+---------------------------------------
+
+*Seen:* the first cut of ``ota`` gave a negative phase margin in its
+common-mode loop on ``benches/blocks/ota_ac.sp``.
+
+*Cause:* poles of the CMFB path too close to the loop's crossover: little
+current in the CMFB diodes and long CMFB sinks.
+
+*Fix:* 2 uA in each CMFB diode, a CMFB sink of L = 10 um instead of 20 um, and
+3 pF of Miller capacitance per output gate. The common-mode margin is 62.2
+degrees (60.5 fast, 63.8 slow).
+
+Main OTA latched at a rail
+--------------------------
+
+*Seen:* the OTA's operating point sat with both outputs at a rail.
+
+*Cause:* the fixed folding sinks took more current than the input pair and
+cascode loads supply, so the CMFB could only turn its own sinks off and the
+folding nodes collapsed.
+
+*Fix:* fixed sinks of 3.2 uA each, below the 4 uA that each side's load
+supplies, so the CMFB sinks always carry the rest.
+
+Servo OTA CMFB pair out of its range
+------------------------------------
+
+*Seen:* the servo OTA's common-mode loop lost its gain with the outputs at
+vcm +/- 1 V.
+
+*Cause:* a differential-pair CMFB senses each output on a gate; a 1 V swing is
+far beyond a pair's linear range, so one side cut off.
+
+*Fix:* the output mean is sensed on two rhigh strings of 2.5 MOhm a side and
+compared with vcm by one degenerated pair.
+
+Pure-inductor servo fixture did not converge
+--------------------------------------------
+
+*Seen:* ``.op`` failed with 1 TH alone in series with the DC source across
+each Cint.
+
+*Cause:* the inductor is a zero-volt branch at DC, which closes the servo
+OTA's output straight onto its summing node, a loop with no resistance in it.
+
+*Fix:* a noiseless 1 GOhm resistor in series with each inductor; it carries no
+DC current and adds no noise.
+
+Clock generator feedback loop did not converge
+----------------------------------------------
+
+*Seen:* the clock generator's operating point failed with its non-overlap
+feedback taken from the buffered phases.
+
+*Cause:* the loop through the buffered phases is a latch at DC, and the
+operating point did not converge with it in place.
+
+*Fix:* the non-overlap is set by delay cells on each side instead of feedback
+from the buffered phases: 20.4 and 20.5 ns at typical, 19.3 to 21.5 ns over
+the corners.
+
+Trim DAC duplicate instance name
+--------------------------------
+
+*Seen:* ngspice refused the trim DAC netlist.
+
+*Cause:* a name was defined twice in the ``trimdac`` netlist.
+
+*Fix:* the names were made unique.
+
+Servo OTA operating point at the slow corner (open)
+---------------------------------------------------
+
+*Seen:* the servo OTA's bench does not converge at the slow corner once the
+Rint chain of pseudo-resistors is on its inputs. Only ``.options
+rshunt=1e14`` made it converge; 1e15 and above, nodesets on the summing nodes,
+gmin stepping options and KLU did not.
+
+*Cause, as far as it was traced:* a lone servo with its fixture converges with
+the Rint chain replaced by linear resistors, with one pseudo-resistor unit a
+side, or with each unit's well on its own input, and it converges with the
+chain as built when the servo OTA's folding and output-gate nodes get
+nodesets. With the wells on the chain input and no nodesets, Newton does not
+find the operating point; adding the bias block in place of ideal sources
+breaks it again unless the bias block's nodes get nodesets too. A
+resistive-sense node of the CMFB (rhigh) is reported as singular.
+
+*Status:* open, listed in ``signoff/pending``.
+
+Channel operating point does not converge (open)
+------------------------------------------------
+
+*Seen:* ``signoff sim signoff/channel.toml gain --corner typical`` failed in
+the operating point before the transient (gmin and source stepping and the
+transient operating point all fail, about 1.5 minutes per try). The same
+happens with the bias, clock, servo and trim DAC replaced by ideal sources,
+so the main OTA, the choppers, Rfb and the filter alone already fail.
+
+*Cause, as far as it was traced:* the same class of failure as the servo
+OTA's: high-gain loops closed only through pseudo-resistors of hundreds of
+gigaohms. The class-AB OTAs' internal nodes need a start near their settled
+values.
+
+*Fix for transients:* ``benches/settled.inc`` pins, for the operating point
+only, every node that only capacitors or pseudo-resistors hold; the operating
+point then converges by dynamic gmin stepping. The pins leave the servo OTA
+off its settled state, and its output moves by up to a volt while it
+recovers; the main OTA inputs are held at mid supply by ideal switches until
+150 us, so that this step cannot drive the main outputs to a rail and bleed
+charge through Rfb.
+
+*Status:* the gain transient runs (2 min 16 s) but is not settled: the mean
+of outp - outn is 334.7 mV over 2 to 12 ms and still drifts at 15 V/s, and
+the fitted gain is 37.82 dB. The ``.op``, ``.ac`` and ``.noise`` benches
+(noise, pm_main, pm_servo, pres) still fail in their operating point. Open,
+listed in ``signoff/pending``.
+
+Uninitialised MIM capacitor nodes under uic
+-------------------------------------------
+
+*Seen:* a transient started with ``uic`` from initial conditions on every
+capacitor node swung the OTA inputs above the supply in the first
+nanoseconds.
+
+*Cause:* the kit's ``cap_cmim`` is a subcircuit with a 55 mOhm series
+resistor and an inner node; ``uic`` starts that inner node at zero, so each
+capacitor starts discharged whatever its terminals' initial conditions say.
+
+*Fix:* the settled transients do not use ``uic``; the pinned operating point
+above charges every capacitor, inner nodes included.

@@ -1,12 +1,45 @@
 # kinetic-lead
 
-kinetic-lead is a biopotential channel for ECG and EEG patch chips on IHP SG13G2. It is a fully differential, chopper-stabilised, capacitively coupled instrumentation amplifier with 40 dB of gain, built from 3.3 V devices. A DC servo cancels up to 500 mV of electrode offset.
+kinetic-lead is a biopotential channel for ECG and EEG patch chips on IHP SG13G2. It is a fully differential, chopper-stabilised, capacitively coupled instrumentation amplifier with 40 dB of gain (Cin/Cfb = 20 pF/200 fF), built from 3.3 V devices. A DC servo, an integrator on Rint and Cint that feeds back through Cdsl, cancels up to 500 mV of electrode offset; a 5-bit trim DAC nulls the chopped offset of the main OTA; a 500 Hz RC filter follows the output.
 
-The channel is being built. Open items are listed in `signoff/pending`, which CI prints.
+The channel is not signed off. Every block exists as a transistor netlist, the whole channel runs in a transient at the typical corner, but the transient is not settled yet and the channel's `.op` does not converge; see `doc/failures.rst`. Open items are listed in `signoff/pending`, which CI prints.
+
+## Block diagram
+
+```
+            clk ──> clkgen ──> c1 c1b c2 c2b (all choppers)
+ ibias ──> bias ──> ibm ibs ibd ibc, vcm
+
+ inp ─┐            Cin 20p                 ┌─ CHfb ─┬─ Cfb 200f ─┐
+      ├─ CHin ─ chp/chn ─┤├─ vgp/vgn ──> ota (chopped inside) ──┬─> outp/outn ──> lpf ──> fltp/fltn
+ inn ─┘      (4 units)           │  ^ fp/fn <── trimdac <── t4..t0       └─ Rfb (pres) ─┘
+                                 │
+                    Cdsl 5p ─┤├─ CHdsl <── servo (Rint = 4 pres, Cint 80p, ota_servo) <── fltp/fltn
+```
+
+## Results
+
+Only a `signoff run` whose last line is SIGNOFF PASS signs the channel off. The figures below are what the named runs printed; none is a sign-off.
+
+| Figure | Value | Run |
+|---|---|---|
+| Gain, 1 mV at 100 Hz on 300 mV offset (function_typical) | not settled: 37.82 dB fitted, mean 334.7 mV, refused by the fit | `signoff sim signoff/channel.toml gain --corner typical`, commit 0986007 |
+| Supply current, 3.3 V, 27 C (supply_current, limit 100 uA) | 61.74 uA | `signoff sim signoff/channel.toml idd --corner typical`, commit 0986007 |
+| Output CM error 500 us after power-up (startup, limit 50 mV) | 23.4 mV typical, 29.6 slow, 17.7 fast | `signoff sim signoff/channel.toml startup --corner typical` (and `slow`, `fast`), commit 0986007 |
+| Main OTA: current, loop margin DM / CM | 47.2 uA; 89.5 deg at 30 kHz / 62.2 deg | `benches/blocks/ota_ac.sp`, typical, commit 73af3da |
+| Main OTA input noise near 4 kHz | 26.6 nV/rtHz | `benches/blocks/ota_ac.sp`, typical, commit 73af3da |
+| Servo OTA: current, loop margin DM / CM, gain | 8.8 uA; 63.1 / 79.7 deg; 151 dB | `benches/blocks/ota_servo_ac.sp`, typical, commit a1b1783 |
+| Servo OTA input noise, 0.5 to 100 Hz | 1.64 uVrms (1.82 at fast) | `benches/blocks/ota_servo_ac.sp`, commit a1b1783 |
+| Pseudo-resistor unit | 803 GOhm typical, 7.0 GOhm fast at 70 C | `benches/blocks/pres_r.sp`, commit 73af3da |
+| Output filter corner | 500 Hz typical, 342 slow, 817 fast | `benches/blocks/lpf_ac.sp`, commit 73af3da |
+| Trim DAC LSB | 27.5 nA, 0.251 mV against a 200u/2u pair at 6 uA | `benches/blocks/trimdac_codes.sp`, typical, commit a1b1783 |
+| Clock non-overlap | 20.4 / 20.5 ns (19.3 to 21.5 over corners) | `benches/blocks/clkgen_tran.sp`, commit a1b1783 |
+
+The final CI run's wall time and simulation time are in `runs/`. A planted fault, `tests/faults/cmfb_swapped.patch` (the main OTA's CMFB gates swapped), must fail the start-up row; `signoff run` applies it to a copy.
 
 ## Tools
 
-The project needs ngspice, the IHP SG13G2 PDK under `PDK_ROOT`, Python 3 with numpy, scipy, matplotlib, gdstk and pytest, and the sign-off command `signoff`. Only a run whose last line is SIGNOFF PASS is signed off.
+The project needs ngspice, the IHP SG13G2 PDK under `PDK_ROOT`, Python 3 with numpy, scipy, matplotlib, gdstk and pytest, and the sign-off command `signoff`, which judges the benches against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list.
 
 ## Use
 
@@ -16,3 +49,29 @@ The project needs ngspice, the IHP SG13G2 PDK under `PDK_ROOT`, Python 3 with nu
 The test command, which CI runs after `make tables`:
 
     make check
+
+## Ports
+
+`channel` (`spice/channel.spice`)
+
+| Port | Dir | Meaning |
+|---|---|---|
+| inp, inn | in | electrodes |
+| outp, outn | out | main OTA outputs |
+| fltp, fltn | out | filtered outputs for the sampling stage |
+| clk | in | 4 kHz chopping clock, full swing |
+| t4 t3 t2 t1 t0 | in | trim code, t4 the sign, t3..t0 the magnitude |
+| ibias | in | 1 uA reference current into the channel |
+| vdd, vss | supply | 3.3 V and ground |
+
+| Cell | Ports, in netlist order |
+|---|---|
+| `bias` | ibias (in), ibm ibs ibd ibc (1 uA outputs), vcm (out), vdd vss |
+| `clkgen` | clk (in), ib (1 uA in), c1 c1b c2 c2b (phases out), vdd vss |
+| `chopper` | ap an (side a), bp bn (side b), c1 c1b c2 c2b, vdd vss; straight while c1 is high, crossed while c2 is high |
+| `ota` | inp inn (in), outp outn (out), fp fn (folding nodes, trim in), c1b c2b (internal chopper), vcm, ib (1 uA in), vdd vss |
+| `ota_servo` | inp inn (in), outp outn (out), vcm, ib (1 uA in), vdd vss |
+| `servo` | inp inn (in, from the filter), outp outn (out), vcm, ib, vdd vss |
+| `trimdac` | t4 t3 t2 t1 t0 (code), ib (1 uA in), op on (currents into fp and fn), vdd vss |
+| `pres` | a b (terminals), w (well; tied to the driven end) |
+| `lpf` | inp inn (in), outp outn (out), vss |
