@@ -10,7 +10,7 @@ vsupply vdd 0 pwl(0 {vdd*(1-ramp)} 10u {vdd})
 iref vdd ibias dc 1u
 
 * clock through 1 kohm, high (phase 1) from t = 0
-vclock clocksource 0 pulse({vdd} {vdd*(1-held)} {0.5/fch} 5n 5n {0.5/fch-5n} {1/fch})
+vclock clocksource 0 pulse({vdd} {vdd*held} {0.5/fch} 5n 5n {0.5/fch-5n} {1/fch})
 rclock clocksource clk 1k
 
 * static trim code, sign and magnitude

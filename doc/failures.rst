@@ -136,3 +136,29 @@ capacitor starts discharged whatever its terminals' initial conditions say.
 
 *Fix:* the settled transients do not use ``uic``; the pinned operating point
 above charges every capacitor, inner nodes included.
+
+Bench clock held when it should run
+-----------------------------------
+
+*Seen:* with 300 mV of electrode offset the gain transient showed no step at
+any clock edge, and the virtual ground held a constant 1.4 uV; with no offset
+it gave 39.95 dB, the held-chopper figure of the pres bench.
+
+*Cause:* ``benches/channel.inc`` set the clock source's second level to
+``vdd*(1-held)``, so ``held=0`` gave a constant clock and ``held=1`` a running
+one: the transients ran with the choppers held, and the .op, .ac and .noise
+benches only escaped because they read the source at t = 0.
+
+*Fix:* the second level is ``vdd*held``.
+
+Time steps too small at clock edges
+-----------------------------------
+
+*Seen:* with the clock running, the gain transient stopped at a clock edge
+(at 375 us, later at 1.875 ms) with "timestep too small".
+
+*Cause:* not traced to a device; ngspice names the first free node.
+
+*Fix:* ``abstol=1e-13 chgtol=1e-17`` and second-order gear (``maxord=2``)
+with ``trtol=3`` in the configuration's simulator options; with them a
+2.1 ms run passes every edge.

@@ -20,12 +20,18 @@ def kit_models():
     return models
 
 
-def run(deck_text, name, folder, timeout=1800):
-    """Write and run one deck in folder; returns the log text."""
+def run(deck_text, name, folder, timeout=1800, root=None):
+    """Write and run one deck in folder; returns the log text.
+
+    root, where given, joins ngspice's sourcepath, so that includes inside
+    the project's bench files (written relative to the project) resolve.
+    """
     os.makedirs(folder, exist_ok=True)
     models = kit_models()
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+        if root:
+            handle.write(f"setcs sourcepath = ( $sourcepath '{root}' )\n")
         for library in OSDI:
             handle.write(f"osdi {models}/osdi/{library}\n")
     with open(os.path.join(folder, name + ".sp"), "w") as handle:

@@ -145,7 +145,8 @@ def main(argv=None):
     stop = WINDOWS[-1][1]
 
     def simulate(name, text_header, code):
-        spice.run(deck(text_header, netlist, root, code, stop, name + ".dat"), name, folder)
+        spice.run(deck(text_header, netlist, root, code, stop, name + ".dat"), name, folder,
+                  root=root)
         return read_columns(os.path.join(folder, name + ".dat"), 3)
 
     try:
