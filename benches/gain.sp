@@ -8,6 +8,9 @@ kinetic-lead gain: 1 mV at 100 Hz on 300 mV of electrode offset
 
 .save v(outp) v(outn) v(xch.svp) v(xch.svn)
 .control
+* time to 16 digits: near clock edges steps fall to 1e-13 s, which 10 digits
+* would print as equal times
+set numdgt=16
 tran 0.5u 12m
 let diff = v(outp) - v(outn)
 set wr_singlescale

@@ -8,6 +8,9 @@ kinetic-lead offset500: gain at 0 and at 500 mV of electrode offset
 
 .save v(outp) v(outn) v(xch.vgp) v(xch.vgn)
 .control
+* time to 16 digits: near clock edges steps fall to 1e-13 s, which 10 digits
+* would print as equal times
+set numdgt=16
 set wr_singlescale
 tran 0.5u 12m
 let diff = v(outp) - v(outn)

@@ -117,11 +117,11 @@ recovers; the main OTA inputs are held at mid supply by ideal switches until
 150 us, so that this step cannot drive the main outputs to a rail and bleed
 charge through Rfb.
 
-*Status:* the gain transient runs (2 min 16 s) but is not settled: the mean
-of outp - outn is 334.7 mV over 2 to 12 ms and still drifts at 15 V/s, and
-the fitted gain is 37.82 dB. The ``.op``, ``.ac`` and ``.noise`` benches
-(noise, pm_main, pm_servo, pres) still fail in their operating point. Open,
-listed in ``signoff/pending``.
+*Status:* the transients run from the pinned operating point (the first such
+run's unsettled 334.7 mV came from the held clock, below). The ``.op``,
+``.ac`` and ``.noise`` benches (noise, pm_main, pm_servo, pres) still fail in
+their operating point, except pres at fast and 70 C. Open, listed in
+``signoff/pending``.
 
 Uninitialised MIM capacitor nodes under uic
 -------------------------------------------
@@ -155,10 +155,26 @@ Time steps too small at clock edges
 -----------------------------------
 
 *Seen:* with the clock running, the gain transient stopped at a clock edge
-(at 375 us, later at 1.875 ms) with "timestep too small".
+(at 250 us, 375 us, 1 ms or 1.875 ms, depending on the options) with
+"timestep too small". Runs with ideal phase sources in place of the clock
+generator passed; with the clock generator fed from the real bias they
+stopped.
 
-*Cause:* not traced to a device; ngspice names the first free node.
+*Cause:* not traced to a device; ngspice names the first free node (ibias).
+Raising the iteration limit (itl4=100), trapezoidal integration, a larger
+maximum step and driving clk without its 1 kOhm did not help.
 
-*Fix:* ``abstol=1e-13 chgtol=1e-17`` and second-order gear (``maxord=2``)
-with ``trtol=3`` in the configuration's simulator options; with them a
-2.1 ms run passes every edge.
+*Fix:* second-order gear (``maxord=2``) with ``trtol=3``, ``abstol=1e-13`` and
+``chgtol=1e-17`` in the configuration's simulator options. The 12 ms gain
+transient then completes, in about 22.5 minutes at typical.
+
+Equal time points in the waveform files
+---------------------------------------
+
+*Seen:* the fit refused the first completed gain run: "time does not
+increase".
+
+*Cause:* near clock edges the time steps fall to 1e-13 s, and ngspice printed
+time with 10 digits, so neighbouring points came out equal.
+
+*Fix:* the decks that write waveforms set ``numdgt=16``.

@@ -55,6 +55,7 @@ def deck(header, netlist, root, code, stop, data):
         include("benches/settled.inc"),
         ".save v(outp) v(outn) v(fltp) v(fltn) v(xch.svp) v(xch.svn)",
         ".control",
+        "set numdgt=16",
         f"tran 0.5u {stop}",
         "let diff = v(outp) - v(outn)",
         "let filtered = v(fltp) - v(fltn)",
