@@ -2,7 +2,7 @@
 
 kinetic-lead is a biopotential channel for ECG and EEG patch chips on IHP SG13G2. It is a fully differential, chopper-stabilised, capacitively coupled instrumentation amplifier with 40 dB of gain (Cin/Cfb = 20 pF/200 fF), built from 3.3 V devices. A DC servo, an integrator on Rint and Cint that feeds back through Cdsl, cancels up to 500 mV of electrode offset; a 5-bit trim DAC nulls the chopped offset of the main OTA; a 500 Hz RC filter follows the output.
 
-The channel is not signed off. Every block exists as a transistor netlist, the whole channel runs in a transient at the typical corner, but the transient is not settled yet and the channel's `.op` does not converge; see `doc/failures.rst`. Open items are listed in `signoff/pending`, which CI prints.
+The channel is not signed off. Every block exists as a transistor netlist and the whole channel, clock, choppers, servo, trim DAC and filter included, gives 39.83 dB at the typical corner; the fast corner falls short, and the channel's `.op` does not converge, so the .ac and .noise benches fail; see `doc/failures.rst`. Open items are listed in `signoff/pending`, which CI prints.
 
 ## Block diagram
 
@@ -23,9 +23,11 @@ Only a `signoff run` whose last line is SIGNOFF PASS signs the channel off. The 
 
 | Figure | Value | Run |
 |---|---|---|
-| Gain, 1 mV at 100 Hz on 300 mV offset (function_typical) | not settled: 37.82 dB fitted, mean 334.7 mV, refused by the fit | `signoff sim signoff/channel.toml gain --corner typical`, commit 0986007 |
-| Supply current, 3.3 V, 27 C (supply_current, limit 100 uA) | 61.74 uA | `signoff sim signoff/channel.toml idd --corner typical`, commit 0986007 |
-| Output CM error 500 us after power-up (startup, limit 50 mV) | 23.4 mV typical, 29.6 slow, 17.7 fast | `signoff sim signoff/channel.toml startup --corner typical` (and `slow`, `fast`), commit 0986007 |
+| Gain, 1 mV at 100 Hz on 300 mV offset (function_typical) | 39.83 dB, mean of outp - outn 4.05 mV | `signoff sim signoff/channel.toml gain --corner typical`, commit 46058cd |
+| Gain at fast (gain row, 39.5 to 40.5 dB) | 35.69 dB, mean -19.1 mV | `signoff sim signoff/channel.toml gain --corner fast`, commit 46058cd |
+| Gain at typical with trim code +15 | 40.16 dB, mean 4.81 mV | the gain bench with `trim=15`, typical, commit 46058cd; see `runs/` |
+| Supply current, 3.3 V, 27 C (supply_current, limit 100 uA) | 61.74 uA | `signoff sim signoff/channel.toml idd --corner typical`, commit de8b286 |
+| Output CM error 500 us after power-up (startup, limit 50 mV) | 23.4 mV typical, 29.6 slow, 17.7 fast | `signoff sim signoff/channel.toml startup --corner typical` (and `slow`, `fast`), commit de8b286 |
 | Main OTA: current, loop margin DM / CM | 47.2 uA; 89.5 deg at 30 kHz / 62.2 deg | `benches/blocks/ota_ac.sp`, typical, commit 73af3da |
 | Main OTA input noise near 4 kHz | 26.6 nV/rtHz | `benches/blocks/ota_ac.sp`, typical, commit 73af3da |
 | Servo OTA: current, loop margin DM / CM, gain | 8.8 uA; 63.1 / 79.7 deg; 151 dB | `benches/blocks/ota_servo_ac.sp`, typical, commit a1b1783 |
