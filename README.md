@@ -24,10 +24,10 @@ Only a `signoff run` whose last line is SIGNOFF PASS signs the channel off. The 
 | Figure | Value | Run |
 |---|---|---|
 | Gain, 1 mV at 100 Hz on 300 mV offset (function_typical) | 39.83 dB, mean of outp - outn 4.05 mV | `signoff sim signoff/channel.toml gain --corner typical`, commit 46058cd |
-| Gain at fast (gain row, 39.5 to 40.5 dB) | 35.69 dB, mean -19.1 mV | `signoff sim signoff/channel.toml gain --corner fast`, commit 46058cd |
+| Gain at slow and fast (gain row, 39.5 to 40.5 dB) | slow 40.14 dB (mean -35.3 mV); fast 35.69 dB (mean -19.1 mV) | `signoff sim signoff/channel.toml gain --corner slow` and `--corner fast`, commit 46058cd benches |
 | Gain at typical with trim code +15 | 40.16 dB, mean 4.81 mV | the gain bench with `trim=15`, typical, commit 46058cd; see `runs/` |
-| Supply current, 3.3 V, 27 C (supply_current, limit 100 uA) | 61.74 uA | `signoff sim signoff/channel.toml idd --corner typical`, commit de8b286 |
-| Output CM error 500 us after power-up (startup, limit 50 mV) | 23.4 mV typical, 29.6 slow, 17.7 fast | `signoff sim signoff/channel.toml startup --corner typical` (and `slow`, `fast`), commit de8b286 |
+| Supply current, 3.3 V, 27 C (supply_current, limit 100 uA) | 61.82 uA with the clock running | CI run of commit eedf400 (`runs/ci.md`) |
+| Output CM error 500 us after power-up (startup, limit 50 mV) | 29.59 mV at the worst corner (23.4 typical, 17.7 fast before the clock fix) | CI run of commit eedf400 (`runs/ci.md`); `signoff sim` at each corner, commit 0986007 |
 | Main OTA: current, loop margin DM / CM | 47.2 uA; 89.5 deg at 30 kHz / 62.2 deg | `benches/blocks/ota_ac.sp`, typical, commit 73af3da |
 | Main OTA input noise near 4 kHz | 26.6 nV/rtHz | `benches/blocks/ota_ac.sp`, typical, commit 73af3da |
 | Servo OTA: current, loop margin DM / CM, gain | 8.8 uA; 63.1 / 79.7 deg; 151 dB | `benches/blocks/ota_servo_ac.sp`, typical, commit a1b1783 |
