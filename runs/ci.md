@@ -12,8 +12,8 @@ SIGNOFF OPEN (every failure on `signoff/pending`).
 
 All three exceed the plan's budgets: a 12 ms channel transient with the clock
 running takes 23 to 30 minutes. The configuration that followed this run sets
-`patience = 2`, which lets such runs go on for up to 60 minutes, so the next
-CI run will take longer than this one.
+`patience = 2`, which lets such runs go on for up to 60 minutes, and bounds offset500
+at 40 minutes, so the next CI run will take longer than this one.
 
 Figures that signoff judged in this run:
 
