@@ -6,7 +6,7 @@ kinetic-lead gain: 1 mV at 100 Hz on 300 mV of electrode offset
 .include benches/channel.inc
 .include benches/settled.inc
 
-.save v(outp) v(outn) v(xch.svp) v(xch.svn)
+.save v(outp) v(outn)
 .control
 * time to 16 digits: near clock edges steps fall to 1e-13 s, which 10 digits
 * would print as equal times

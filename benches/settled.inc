@@ -11,9 +11,9 @@
 * falls steeply above a few hundred millivolts) cannot bleed the charge on
 * cin and cfb. The fits start at 2 ms.
 .param vmid={vdd/2}
+.param vinp0={vmid+voff/2-ielec*relec} vinn0={vmid-voff/2+ielec*relec}
 * electrodes and the input chopper's side of cin
-.ic v(inp)={vmid+voff/2-ielec*relec} v(inn)={vmid-voff/2+ielec*relec}
-.ic v(xch.chp)={vmid+voff/2-ielec*relec} v(xch.chn)={vmid-voff/2+ielec*relec}
+.ic v(inp)={vinp0} v(inn)={vinn0} v(xch.chp)={vinp0} v(xch.chn)={vinn0}
 * ota inputs, outputs, feedback side of cfb, filter and sampling capacitors
 .ic v(xch.vgp)={vmid} v(xch.vgn)={vmid} v(xch.vcm)={vmid}
 .ic v(outp)={vmid} v(outn)={vmid} v(xch.fbp)={vmid} v(xch.fbn)={vmid}

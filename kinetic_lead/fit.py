@@ -97,14 +97,23 @@ def fit_ripple(t, y, fch, edge, start, stop):
     return {"signed": coef[0], "quadrature": coef[1], "offset": coef[2]}
 
 
+def settled_mean(t, y, start, stop, period):
+    """Time-weighted mean of outp - outn over a window; refuses an unsettled channel."""
+    tw, yw = _window(np.asarray(t, float), np.asarray(y, float), start, stop, period)
+    mean = float(np.average(yw, weights=_weights(tw)))
+    if abs(mean) > SETTLED_MEAN_V:
+        raise FitError(f"mean of outp - outn is {mean * 1e3:.1f} mV, over "
+                       f"{SETTLED_MEAN_V * 1e3:.0f} mV: the servo or electrode preset is off")
+    return mean
+
+
 def settled_gain(path, amplitude, freq, start, stop):
     t, y = read_wrdata(path)
     result = fit_tone(t, y, freq, start, stop)
-    tw, yw = _window(t, y, start, stop, 1 / freq)
-    mean = float(np.average(yw, weights=_weights(tw)))
-    if abs(mean) > SETTLED_MEAN_V:
-        raise FitError(f"{path}: mean of outp - outn is {mean * 1e3:.1f} mV, over "
-                       f"{SETTLED_MEAN_V * 1e3:.0f} mV: the servo or electrode preset is off")
+    try:
+        mean = settled_mean(t, y, start, stop, 1 / freq)
+    except FitError as error:
+        raise FitError(f"{path}: {error}")
     return 20 * math.log10(result["amplitude"] / amplitude), mean, result
 
 

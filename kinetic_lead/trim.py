@@ -53,15 +53,13 @@ def deck(header, netlist, root, code, stop, data):
         include("spice/channel.spice"),
         include("benches/channel.inc"),
         include("benches/settled.inc"),
-        ".save v(outp) v(outn) v(fltp) v(fltn) v(xch.svp) v(xch.svn)",
+        ".save v(outp) v(outn)",
         ".control",
         "set numdgt=16",
         f"tran 0.5u {stop}",
         "let diff = v(outp) - v(outn)",
-        "let filtered = v(fltp) - v(fltn)",
-        "let servo = v(xch.svp) - v(xch.svn)",
         "set wr_singlescale",
-        f"wrdata {data} diff filtered servo",
+        f"wrdata {data} diff",
         ".endc",
         ".end",
         ""])
@@ -117,19 +115,6 @@ def search(measure):
     return code, log, "sign change found"
 
 
-def settled_mean(time, diff):
-    """Mean of outp - outn over the fit windows; refuses an unsettled channel."""
-    keep = (time >= WINDOWS[0][0]) & (time <= WINDOWS[-1][1])
-    if keep.sum() < 2:
-        raise TrimError("no time points in the fit windows")
-    mean = float(np.average(diff[keep], weights=np.gradient(time[keep])))
-    if abs(mean) > fit.SETTLED_MEAN_V:
-        raise TrimError(f"mean of outp - outn is {mean * 1e3:.1f} mV, over "
-                        f"{fit.SETTLED_MEAN_V * 1e3:.0f} mV: the channel is not settled, "
-                        f"so its ripple is not searched")
-    return mean
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kinetic_lead.trim")
     parser.parse_args(argv)
@@ -148,7 +133,7 @@ def main(argv=None):
     def simulate(name, text_header, code):
         spice.run(deck(text_header, netlist, root, code, stop, name + ".dat"), name, folder,
                   root=root)
-        return read_columns(os.path.join(folder, name + ".dat"), 3)
+        return read_columns(os.path.join(folder, name + ".dat"), 1)
 
     try:
         search_header = header_at(header, SEARCH_TEMP, SEARCH_VDD)
@@ -156,7 +141,8 @@ def main(argv=None):
         def measure(code):
             data = simulate(f"search_{code:+d}", search_header, code)
             if code == 0:
-                settled_mean(data[:, 0], data[:, 1])
+                # a ripple fit on an unsettled channel means nothing
+                fit.settled_mean(data[:, 0], data[:, 1], WINDOWS[0][0], WINDOWS[-1][1], 1 / FCH)
             value = signed_ripple(data[:, 0], data[:, 1])
             print(f"search code {code:+d}: signed ripple {value * 1e3:.5f} mV")
             return value

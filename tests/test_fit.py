@@ -80,3 +80,11 @@ def test_gain_from_file(tmp_path):
 def test_bad_waveform_file_fails(name):
     with pytest.raises(fit.FitError):
         fit.read_wrdata(f"tests/cases/{name}")
+
+
+def test_settled_mean_refuses_an_unsettled_channel():
+    time = np.linspace(0, 1.5e-3, 301)
+    with pytest.raises(fit.FitError, match="over 50 mV"):
+        fit.settled_mean(time, np.full_like(time, 0.3), 0.5e-3, 1.5e-3, 0.25e-3)
+    assert fit.settled_mean(time, np.full_like(time, 0.01), 0.5e-3, 1.5e-3,
+                            0.25e-3) == pytest.approx(0.01)

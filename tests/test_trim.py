@@ -1,4 +1,3 @@
-import numpy as np
 import pytest
 
 from kinetic_lead import trim
@@ -33,13 +32,6 @@ def test_search_refuses_codes_that_do_not_bracket():
     values = {-15: 0.1e-3, 15: 0.2e-3, 0: 0.5e-3}
     with pytest.raises(trim.TrimError, match="bracket"):
         trim.search(lambda code: values.get(code, 0.0))
-
-
-def test_unsettled_channel_is_not_searched():
-    time = np.linspace(0, 1.5e-3, 301)
-    with pytest.raises(trim.TrimError, match="not settled"):
-        trim.settled_mean(time, np.full_like(time, 0.3))
-    assert trim.settled_mean(time, np.full_like(time, 0.01)) == pytest.approx(0.01)
 
 
 def test_header_needs_temperature_and_supply():
