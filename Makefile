@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/channel.toml
 
-.PHONY: tables test signoff gain check clean
+.PHONY: tables test signoff gain check clean opstart
 
 tables:
 	$(PYTHON) -m kinetic_lead.gmid --out build/gmid
@@ -21,3 +21,8 @@ check: test signoff
 
 clean:
 	rm -rf build
+
+# operating-point starts of the .op, .ac and .noise benches; run again after
+# any change to a netlist in spice/ or to the channel's bench files
+opstart:
+	$(PYTHON) -m kinetic_lead.opstart

@@ -1,6 +1,6 @@
 * bench copy of spice/channel.spice with loop-gain probes between the main
 * ota and its loads; keep it equal to the product netlist apart from the probes
-.param pvdm=0 pvcm=0 pidm=0 picm=0
+.param pvdm=0 pvcm=0 pidm=0 picm=0 pvref=0
 .subckt channel inp inn outp outn fltp fltn clk t4 t3 t2 t1 t0 ibias vdd vss
 
 * bias and clock
@@ -18,7 +18,9 @@ xcinp chp vgp cap_cmim w=115.4u l=115.4u
 xcinn chn vgn cap_cmim w=115.4u l=115.4u
 
 * main amplifier and trim
-xota vgp vgn drvp drvn fp fn c1b c2b vcm ibm vdd vss ota
+xota vgp vgn drvp drvn fp fn c1b c2b vref ibm vdd vss ota
+* common-mode reference step for the cmfb loop: outcm/vref = T/(1 + T)
+vprobecm vref vcm dc 0 ac {pvref}
 vprobep outp drvp dc 0 ac {pvcm+pvdm}
 vproben outn drvn dc 0 ac {pvcm-pvdm}
 iprobep 0 outp dc 0 ac {picm+pidm}

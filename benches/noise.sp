@@ -1,16 +1,41 @@
-kinetic-lead noise: white floor near 4 kHz with the choppers held
+kinetic-lead noise: white floor near 4 kHz with the choppers held, and the servo's baseband noise
 
 .param voff=0 amp=0 ftone=100 trim=0 held=1 acin=1 ramp=0
 .include benches/servo_dc.inc
 .include spice/channel.spice
 .include benches/channel.inc
+.include benches/opstart.inc
+
+* lone copy of the servo with its dc fixture, for its own baseband noise. The
+* servo itself is not chopped, so its noise from 0.5 to 100 Hz stays at
+* baseband and the held-chopper floor near 4 kHz cannot see it. Its inputs
+* are the filter's outputs, the filter driven from one mid-supply source (the
+* main ota's output impedance is far below the filter's 9.95 mohm); its
+* reference and its 1 ua bias (as the bias block gives it) are ideal, so that
+* nothing of the channel reaches it.
+* The servo loop is open here, which overstates the term when the servo
+* corner is high.
+.param ibservo=1u
+vlone lonein 0 dc {vdd/2} ac 1
+xlonefilter lonein lonein lonefp lonefn 0 lpf
+vlonecm lonecm 0 dc {vdd/2}
+ilonebias vdd loneib dc {ibservo}
+xlone lonefp lonefn lonesvp lonesvn lonecm loneib vdd 0 servo
+* the servo output reaches the main ota's input through cdsl against cin
+.csparam referral={cdsl/cin}
 
 .control
 op
 noise v(outp,outn) vep lin 21 3k 5k
 setplot noise1
 let density = mean(inoise_spectrum)
-let noise_uvrms = density*sqrt(99.5)*1e6
-print density noise_uvrms
+let white_floor_uvrms = density*sqrt(99.5)*1e6
+noise v(lonesvp,lonesvn) vlone dec 20 0.5 100
+setplot noise4
+let servo_baseband_uvrms = onoise_total*referral*1e6
+let white_floor_uvrms = noise1.white_floor_uvrms
+let density = noise1.density
+let noise_uvrms = sqrt(white_floor_uvrms^2 + servo_baseband_uvrms^2)
+print density white_floor_uvrms servo_baseband_uvrms noise_uvrms
 .endc
 .end

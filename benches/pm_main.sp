@@ -4,6 +4,7 @@ kinetic-lead pm_main: main ota loop gain by voltage and current injection
 .include benches/servo_dc.inc
 .include benches/channel_probe.inc
 .include benches/channel.inc
+.include benches/opstart.inc
 
 .control
 set wr_singlescale
@@ -20,5 +21,12 @@ ac dec 20 1 100meg
 let ia = i(v.xch.vprobep) - i(v.xch.vproben)
 let ti = -ia/(1 - ia)
 wrdata dm_i.dat ti
+
+alterparam pidm=0
+alterparam pvref=1
+reset
+ac dec 20 1 100meg
+let h = (v(xch.drvp) + v(xch.drvn))/(2*v(xch.vref))
+wrdata cm_h.dat h
 .endc
 .end

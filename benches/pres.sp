@@ -1,9 +1,27 @@
-kinetic-lead pres: high-pass corner of cfb and rfb, choppers held
+kinetic-lead pres: high-pass corner of cfb and rfb, choppers held, and the servo corner that rint gives
 
 .param voff=0 amp=0 ftone=100 trim=0 held=1 acin=1 ramp=0
 .include benches/servo_dc.inc
 .include spice/channel.spice
 .include benches/channel.inc
+.include benches/opstart.inc
+
+* lone rint chain, four pres units as in the servo, wells on the chain input,
+* both ends at mid supply as the servo holds them; its own ac source
+vrinta rinta 0 dc {vdd/2} ac 1
+xri1 rinta ri1 rinta pres
+xri2 ri1 ri2 rinta pres
+xri3 ri2 ri3 rinta pres
+xri4 ri3 rintb rinta pres
+vrintb rintb 0 dc {vdd/2}
+* lone copies of cint, cdsl and cfb at their sizes in the netlists, so that
+* the servo corner takes the corner's own capacitance
+vcint cinta 0 dc 0 ac 1
+xcint cinta 0 cap_cmim w=230.9u l=230.9u
+vcdsl cdsla 0 dc 0 ac 1
+xcdsl cdsla 0 cap_cmim w=57.7u l=57.7u
+vcfb cfba 0 dc 0 ac 1
+xcfb cfba 0 cap_cmim w=11.5u l=11.5u
 
 .control
 ac dec 40 0.5 20k
@@ -21,6 +39,18 @@ end
 let below = index - 1
 let corner_hz = f[below]*exp(ln(f[index]/f[below])*(target - gain[below])/(gain[index] - gain[below]))
 let midband_db = vecmax(gain)
-print midband_db corner_hz
+* rint at the lowest frequency, where its wells' capacitance carries nothing
+let rint_gohm = real(1/i(vrintb))[0]/1e9
+* capacitances from the current into each lone capacitor at 1 khz
+let k = 0
+while f[k] < 1000
+  let k = k + 1
+end
+let cint = -imag(i(vcint))[k]/(2*pi*f[k])
+let cdsl = -imag(i(vcdsl))[k]/(2*pi*f[k])
+let cfb = -imag(i(vcfb))[k]/(2*pi*f[k])
+* the servo loop gain is (cdsl/cfb)/(s rint cint), which crosses one here
+let servo_corner_hz = (cdsl/cfb)/(2*pi*rint_gohm*1e9*cint)
+print midband_db corner_hz rint_gohm servo_corner_hz cint cdsl cfb
 .endc
 .end

@@ -5,7 +5,7 @@
 * the servo still integrates. The noiseless 1 gohm in series carries no dc
 * current and lets the operating point converge. Probes at the ota outputs are
 * zero unless a loop-gain bench drives them.
-.param svdm=0 svcm=0 sidm=0 sicm=0
+.param svdm=0 svcm=0 sidm=0 sicm=0 svref=0
 
 .subckt servo inp inn outp outn vcm ib vdd vss
 
@@ -21,7 +21,9 @@ xrn4 rn3 sumn inn pres
 xcip outp sump cap_cmim w=230.9u l=230.9u
 xcin outn sumn cap_cmim w=230.9u l=230.9u
 
-xota sump sumn drvn drvp vcm ib vdd vss ota_servo
+xota sump sumn drvn drvp vref ib vdd vss ota_servo
+* common-mode reference step for the cmfb loop: outcm/vref = T/(1 + T)
+vprobecm vref vcm dc 0 ac {svref}
 
 vprobep outp drvp dc 0 ac {svcm+svdm}
 vproben outn drvn dc 0 ac {svcm-svdm}

@@ -95,19 +95,26 @@ resistive-sense node of the CMFB (rhigh) is reported as singular.
 
 *Status:* open, listed in ``signoff/pending``.
 
-Channel operating point does not converge (open)
-------------------------------------------------
+Channel operating point does not converge
+-----------------------------------------
 
 *Seen:* ``signoff sim signoff/channel.toml gain --corner typical`` failed in
 the operating point before the transient (gmin and source stepping and the
 transient operating point all fail, about 1.5 minutes per try). The same
 happens with the bias, clock, servo and trim DAC replaced by ideal sources,
-so the main OTA, the choppers, Rfb and the filter alone already fail.
+so the main OTA, the choppers, Rfb and the filter alone already fail. With
+every node given a nodeset from a settled transient, typical and fast
+converged, and slow still failed: every node went to NaN. Replacing the
+servo by ideal sources made slow converge; tightening abstol to 1e-16 made
+even typical fail; ``.options rshunt=1e14`` converged to a false point (the
+OTA inputs at 68 mV, pulled down by the shunts against Rfb).
 
-*Cause, as far as it was traced:* the same class of failure as the servo
-OTA's: high-gain loops closed only through pseudo-resistors of hundreds of
-gigaohms. The class-AB OTAs' internal nodes need a start near their settled
-values.
+*Cause:* two, as far as they were traced. The class-AB OTAs' internal nodes
+need a start near their settled values, which no stepping finds from zero.
+And the nodes held only by pseudo-resistors (the Rint chain's inner nodes,
+Rfb's middle) conduct near 1e-16 S at the slow corner against 1e-3 S
+elsewhere in the matrix, so rounding alone moves them by about 0.1 mV from
+one Newton iteration to the next, over the default 1 uV voltage tolerance.
 
 *Fix for transients:* ``benches/settled.inc`` pins, for the operating point
 only, every node that only capacitors or pseudo-resistors hold; the operating
@@ -117,11 +124,14 @@ recovers; the main OTA inputs are held at mid supply by ideal switches until
 150 us, so that this step cannot drive the main outputs to a rail and bleed
 charge through Rfb.
 
-*Status:* the transients run from the pinned operating point (the first such
-run's unsettled 334.7 mV came from the held clock, below). The ``.op``,
-``.ac`` and ``.noise`` benches (noise, pm_main, pm_servo, pres) still fail in
-their operating point, except pres at fast and 70 C. Open, listed in
-``signoff/pending``.
+*Fix for the .op, .ac and .noise benches:* ``python3 -m kinetic_lead.opstart``
+runs that pinned start into a 1 ms transient with the choppers held, at each
+corner and at 0 and 500 mV of electrode offset, and writes every node's last
+value as a nodeset (``benches/opstart/``); ``benches/opstart.inc`` picks the
+file by the bench's supply and offset and sets the voltage tolerance to
+1 mV. The noise, pm_main, pm_servo and pres benches then converge at all
+three corners in seconds. The nodesets must be generated again after any
+change to a netlist.
 
 Uninitialised MIM capacitor nodes under uic
 -------------------------------------------

@@ -40,6 +40,18 @@ def combine(voltage_ratio, current_ratio):
     return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
 
 
+def from_follower(response):
+    """Loop gain of a loop that makes its output follow a reference.
+
+    A common-mode feedback loop compares the output mean with its reference
+    in one pair, so the reference-to-output response is H = T/(1 + T), and
+    T = H/(1 - H).
+    """
+    if np.any(np.isclose(response, 1)):
+        raise LoopError("the follower response equals one: the loop gain is infinite there")
+    return response / (1 - response)
+
+
 def phase_margin(freq, loop):
     """Unity-gain frequency and phase margin of a negative-feedback loop gain."""
     magnitude = np.abs(loop)
@@ -53,7 +65,10 @@ def phase_margin(freq, loop):
     share = math.log(magnitude[low]) / (math.log(magnitude[low]) - math.log(magnitude[high]))
     crossing = freq[low] * (freq[high] / freq[low]) ** share
     phase = np.unwrap(np.angle(loop))
-    if abs(phase[0]) > math.pi / 2:
+    # an integrating loop starts near -90 deg, and a lag network in its
+    # feedback (Rfb across Cfb) adds a few degrees more; positive feedback
+    # starts near 180 deg
+    if abs(phase[0]) > 3 * math.pi / 4:
         raise LoopError(f"loop gain starts at {math.degrees(phase[0]):.0f} deg: positive feedback")
     at_crossing = phase[low] + share * (phase[high] - phase[low])
     return crossing, 180 + math.degrees(at_crossing)
@@ -61,10 +76,24 @@ def phase_margin(freq, loop):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kinetic_lead.loop")
-    parser.add_argument("modes", nargs="+", help="loop names; files NAME_v.dat and NAME_i.dat")
+    parser.add_argument("modes", nargs="*", help="loops broken by voltage and current injection;"
+                        " files NAME_v.dat and NAME_i.dat")
+    parser.add_argument("--follower", action="append", default=[], metavar="NAME",
+                        help="a loop read from its reference-to-output response; file NAME_h.dat")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
+    if not args.modes and not args.follower:
+        parser.error("name at least one loop")
     status = 0
+    for mode in args.follower:
+        try:
+            freq, response = read_complex(os.path.join(args.dir, f"{mode}_h.dat"))
+            crossing, margin = phase_margin(freq, from_follower(response))
+            print(f"{mode}_unity_hz = {crossing:.4g}")
+            print(f"{mode}_deg = {margin:.2f}")
+        except LoopError as error:
+            print(f"loop {mode}: {error}", file=sys.stderr)
+            status = 1
     for mode in args.modes:
         try:
             freq, voltage = read_complex(os.path.join(args.dir, f"{mode}_v.dat"))

@@ -1,5 +1,5 @@
 """The bench copies of the channel and the servo must stay equal to the product
-netlists apart from their loop-gain probes and the servo's dc fixture."""
+netlists apart from their loop-gain and common-mode reference probes and the servo's dc fixture."""
 
 import os
 
@@ -22,17 +22,17 @@ def devices(path, skip=()):
 
 def test_channel_probe_copy_differs_only_by_probes():
     product = devices("spice/channel.spice")
-    probes = ("vprobep", "vproben", "iprobep", "iproben")
+    probes = ("vprobep", "vproben", "iprobep", "iproben", "vprobecm")
     copy = devices("benches/channel_probe.inc", probes)
     # the probe copy renames the ota outputs drvp and drvn and rejoins them through the probes
-    copy = [line.replace(" drvp drvn ", " outp outn ") for line in copy]
+    copy = [line.replace(" drvp drvn ", " outp outn ").replace(" vref ", " vcm ") for line in copy]
     assert copy == product
 
 
 def test_servo_fixture_copy_differs_only_by_probes_and_fixture():
     product = devices("spice/servo.spice")
-    extra = ("vprobep", "vproben", "iprobep", "iproben",
+    extra = ("vprobep", "vproben", "iprobep", "iproben", "vprobecm",
              "lfixp", "rfixp", "vfixp", "lfixn", "rfixn", "vfixn")
     copy = devices("benches/servo_dc.inc", extra)
-    copy = [line.replace(" drvn drvp ", " outn outp ") for line in copy]
+    copy = [line.replace(" drvn drvp ", " outn outp ").replace(" vref ", " vcm ") for line in copy]
     assert copy == product

@@ -55,3 +55,26 @@ def test_loop_that_never_crosses_is_refused():
 def test_bad_files_fail(name):
     with pytest.raises(loop.LoopError):
         loop.read_complex(f"tests/cases/{name}")
+
+
+def test_follower_response_gives_back_the_loop_gain():
+    freq = np.logspace(0, 7, 701)
+    true = two_pole(freq)
+    response = true / (1 + true)
+    assert np.allclose(loop.from_follower(response), true, rtol=1e-9)
+    crossing, margin = loop.phase_margin(freq, loop.from_follower(response))
+    assert crossing == pytest.approx(78615.0, rel=0.01)
+
+
+def test_follower_file_is_read(tmp_path, capsys):
+    freq = np.logspace(0, 7, 141)
+    response = two_pole(freq) / (1 + two_pole(freq))
+    with open(tmp_path / "cm_h.dat", "w") as handle:
+        for f, h in zip(freq, response):
+            handle.write(f"{f:.10e} {h.real:.12e} {h.imag:.12e}\n")
+    assert loop.main(["--follower", "cm", "--dir", str(tmp_path)]) == 0
+    assert "cm_deg = 51." in capsys.readouterr().out
+
+
+def test_missing_follower_file_fails(tmp_path):
+    assert loop.main(["--follower", "cm", "--dir", str(tmp_path)]) == 1

@@ -1,0 +1,186 @@
+"""Operating-point starts for the channel's .op, .ac and .noise benches.
+
+The channel's operating point does not converge from ngspice's default start
+(see the design failures note). This generator runs, at each corner of the
+locked limits and each electrode offset that a bench uses, a 1 ms transient
+of the channel with its choppers held, started from the pinned operating
+point of benches/settled.inc. With the clock held nothing switches, and the
+last time point is near the operating point; its node voltages are written
+as .nodeset lines to benches/opstart/CORNER_OFFSETmv.inc, which
+benches/opstart.inc selects by the corner's supply and the bench's offset.
+
+Run it again after any change to a netlist in spice/ or to the channel's
+bench files:
+
+    python3 -m kinetic_lead.opstart
+"""
+
+import argparse
+import os
+import sys
+import tomllib
+
+from kinetic_lead import spice
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OFFSETS_MV = (0, 500)
+# nodes of benches/settled.inc's hold switches, which the benches do not have
+BENCH_ONLY = {"hold", "holdmid"}
+# the noise bench's lone copy of the servo and its filter start where the
+# channel's own copies stand
+LONE_PREFIXES = {"xch.xservo.": "xlone.", "xch.xfilter.": "xlonefilter."}
+LONE_NODES = {"fltp": "lonefp", "fltn": "lonefn", "xch.svp": "lonesvp", "xch.svn": "lonesvn",
+              "xch.ibs": "loneib"}
+
+
+class OpstartError(RuntimeError):
+    pass
+
+
+def load_toml(path):
+    with open(path, "rb") as handle:
+        return tomllib.load(handle)
+
+
+def corners(config_path):
+    """Corners of the included limits file, with the configuration's cells and options."""
+    config = load_toml(config_path)
+    limits_path = os.path.join(ROOT, config["include"])
+    limits = load_toml(limits_path)
+    found = limits.get("corner", [])
+    if not found:
+        raise OpstartError(f"{limits_path}: no [[corner]] tables")
+    supplies = [corner["vdd"] for corner in found]
+    if len(set(supplies)) != len(supplies):
+        raise OpstartError("two corners share a supply, so benches/opstart.inc cannot tell them apart")
+    cells = config["library"]["cells"]
+    options = config.get("spice", {}).get("options", "")
+    return found, cells, options
+
+
+def header(corner, options):
+    """The corner's model sections, as the sign-off runs load them."""
+    process = corner["process"]
+    if process not in ("tt", "ss", "ff"):
+        raise OpstartError(f"corner {corner['name']}: process {process} has no diode section")
+    models = os.path.join(spice.kit_models(), "models")
+    lines = [
+        f".lib {models}/cornerMOSlv.lib mos_{process}",
+        f".lib {models}/cornerMOShv.lib mos_{process}",
+        f".lib {models}/cornerRES.lib res_{corner.get('res', 'typ')}",
+        f".lib {models}/cornerCAP.lib cap_{corner.get('cap', 'typ')}",
+        f".lib {models}/cornerHBT.lib hbt_{corner.get('hbt', 'typ')}",
+        f".lib {models}/cornerDIO.lib dio_{process}",
+        f".include {models}/sg13g2_bondpad.lib",
+        f".option seed=1 {options}",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+    ]
+    return "\n".join(lines)
+
+
+def deck(corner, cells, options, offset_mv):
+    includes = "\n".join(f".include spice/{cell}.spice" for cell in cells)
+    return f"""held channel, {corner['name']} corner, {offset_mv} mV of electrode offset
+{header(corner, options)}
+{includes}
+.param voff={offset_mv / 1000} amp=0 ftone=100 trim=0 held=1 acin=0 ramp=0
+.include benches/servo_dc.inc
+.include spice/channel.spice
+.include benches/channel.inc
+.include benches/settled.inc
+.control
+set filetype=ascii
+tran 2u 1m 0.99m
+write held.raw
+.endc
+.end
+"""
+
+
+def last_point(path):
+    """Names and last values of an ngspice ascii raw file's real vectors."""
+    with open(path) as handle:
+        text = handle.read()
+    head, sep, values = text.partition("Values:\n")
+    if not sep:
+        raise OpstartError(f"{path}: no Values section")
+    lines = head.splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:")
+    except (StopIteration, ValueError):
+        raise OpstartError(f"{path}: no variable table")
+    names = [line.split()[1] for line in lines[start + 1:start + 1 + count]]
+    tokens = values.split()
+    if len(tokens) % (count + 1) or not tokens:
+        raise OpstartError(f"{path}: {len(tokens)} values do not fill rows of {count}")
+    row = tokens[-count:]
+    try:
+        return names, [float(value) for value in row]
+    except ValueError:
+        raise OpstartError(f"{path}: a value of the last row is not a number")
+
+
+def nodesets(names, values):
+    """.nodeset lines for every node voltage that a bench can name."""
+    lines = []
+    for name, value in zip(names, values):
+        if name == "time" or "#" in name or name.startswith("i("):
+            continue
+        node = name[2:-1] if name.startswith("v(") else name
+        if node in BENCH_ONLY:
+            continue
+        lines.append(f".nodeset v({node})={value:.7g}")
+    if not lines:
+        raise OpstartError("no node voltages in the transient")
+    lone = []
+    for line in lines:
+        node, value = line[len(".nodeset v("):].split(")=")
+        alias = LONE_NODES.get(node)
+        for prefix, replacement in LONE_PREFIXES.items():
+            if node.startswith(prefix):
+                alias = replacement + node[len(prefix):]
+        if alias:
+            lone.append(f".nodeset v({alias})={value}")
+    if not lone:
+        raise OpstartError("the transient has no servo nodes for the lone servo")
+    return lines + ["* the noise bench's lone servo and filter"] + lone
+
+
+def generate(config_path, out_dir, work_dir):
+    found, cells, options = corners(config_path)
+    os.makedirs(out_dir, exist_ok=True)
+    for corner in found:
+        for offset_mv in OFFSETS_MV:
+            name = f"{corner['name']}_{offset_mv}mv"
+            folder = os.path.join(work_dir, name)
+            spice.run(deck(corner, cells, options, offset_mv), "held", folder, root=ROOT)
+            names, values = last_point(os.path.join(folder, "held.raw"))
+            lines = nodesets(names, values)
+            path = os.path.join(out_dir, name + ".inc")
+            with open(path, "w") as handle:
+                handle.write(f"* generated by python3 -m kinetic_lead.opstart: do not edit\n"
+                             f"* node voltages after 1 ms with the choppers held, {corner['name']} corner "
+                             f"({corner['process']}, {corner['vdd']} V, {corner['temp']} C), "
+                             f"{offset_mv} mV of electrode offset\n")
+                handle.write("\n".join(lines) + "\n")
+            print(f"{path}: {len(lines)} nodes")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m kinetic_lead.opstart")
+    parser.add_argument("--config", default=os.path.join(ROOT, "signoff", "channel.toml"))
+    parser.add_argument("--out", default=os.path.join(ROOT, "benches", "opstart"))
+    parser.add_argument("--work", default=os.path.join(ROOT, "build", "opstart"))
+    args = parser.parse_args(argv)
+    try:
+        generate(args.config, args.out, args.work)
+    except (OpstartError, spice.SimulationError, OSError, KeyError) as error:
+        print(f"opstart: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

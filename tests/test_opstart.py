@@ -1,0 +1,73 @@
+import pytest
+
+from kinetic_lead import opstart
+
+RAW = """Title: held channel
+Date: test
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 5
+No. Points: 2
+Variables:
+	0	time	time
+	1	v(outp)	voltage
+	2	xch.xservo.sump	voltage
+	3	hold	voltage
+	4	i(vsupply)	current
+Values:
+ 0	0.000000000000000e+00
+	1.600000000000000e+00
+	1.600000000000000e+00
+	1.000000000000000e+00
+	-6.000000000000000e-05
+ 1	1.000000000000000e-03
+	1.644470000000000e+00
+	1.640000000000000e+00
+	0.000000000000000e+00
+	-6.100000000000000e-05
+"""
+
+
+def test_last_point_and_nodesets(tmp_path):
+    path = tmp_path / "held.raw"
+    path.write_text(RAW)
+    names, values = opstart.last_point(str(path))
+    assert names == ["time", "v(outp)", "xch.xservo.sump", "hold", "i(vsupply)"]
+    assert values[1] == pytest.approx(1.64447)
+    lines = opstart.nodesets(names, values)
+    assert ".nodeset v(outp)=1.64447" in lines
+    assert ".nodeset v(xch.xservo.sump)=1.64" in lines
+    # the hold switch's node and the supply current are not nodes of a bench
+    assert not any("hold" in line or "vsupply" in line for line in lines)
+    # the lone servo of the noise bench starts where the channel's servo stands
+    assert ".nodeset v(xlone.sump)=1.64" in lines
+
+
+def test_truncated_raw_is_refused(tmp_path):
+    path = tmp_path / "held.raw"
+    path.write_text(RAW.rsplit("\n", 3)[0] + "\n")
+    with pytest.raises(opstart.OpstartError, match="do not fill"):
+        opstart.last_point(str(path))
+
+
+def test_raw_without_values_is_refused(tmp_path):
+    path = tmp_path / "held.raw"
+    path.write_text(RAW.split("Values:")[0])
+    with pytest.raises(opstart.OpstartError, match="no Values"):
+        opstart.last_point(str(path))
+
+
+def test_process_without_a_diode_section_is_refused(monkeypatch):
+    monkeypatch.setattr(opstart.spice, "kit_models", lambda: "/kit")
+    corner = {"name": "skew", "process": "sf", "vdd": 3.3, "temp": 27}
+    with pytest.raises(opstart.OpstartError, match="no diode section"):
+        opstart.header(corner, "")
+
+
+def test_header_loads_the_corner_sections(monkeypatch):
+    monkeypatch.setattr(opstart.spice, "kit_models", lambda: "/kit")
+    corner = {"name": "slow", "process": "ss", "vdd": 3.0, "temp": 0, "res": "wcs", "cap": "wcs", "hbt": "wcs"}
+    text = opstart.header(corner, "reltol=1e-4")
+    assert ".lib /kit/models/cornerMOShv.lib mos_ss" in text
+    assert ".lib /kit/models/cornerRES.lib res_wcs" in text
+    assert ".temp 0" in text and ".param vdd=3.0" in text

@@ -1,0 +1,25 @@
+# Noise row, attempts
+
+The row judges `noise.noise_uvrms`, the root sum of squares of the held-chopper
+white floor near 4 kHz and the baseband noise of a lone servo with its loop
+open, referred through Cdsl/Cin (the bench's method, as planned).
+
+## Attempt 1
+
+Runs: `signoff sim signoff/channel.toml noise --corner typical`, `--corner slow`
+and `--corner fast`, on the working tree committed as the commit that adds
+`benches/opstart.inc` (the first whose .noise converges at every corner).
+
+| corner | white_floor_uvrms | servo_baseband_uvrms | noise_uvrms | row (at most 1) |
+|---|---|---|---|---|
+| typical | 0.39215 | 0.4701 | 0.61219 | met |
+| slow | 0.36613 | 0.43018 | 0.5649 | met |
+| fast | 0.44302 | 1.0334 | 1.1244 | missed |
+
+At fast and 70 C, Rint falls to 27.9 GOhm (`signoff sim ... pres --corner fast`
+prints rint_gohm = 27.858 and servo_corner_hz = 1.9806). With the lone
+servo's loop open, Rint's current noise integrates on Cint without limit
+down to 0.5 Hz: 4kT/R over (2 pi f Cint)^2 from 0.5 Hz gives about 4 uVrms
+at the servo output, 1 uVrms at the input. In the channel the servo loop
+suppresses its own output noise below its corner, so the open-loop term
+overstates it there; the plan accepts that overstatement as the safe side.
