@@ -63,6 +63,10 @@ vqn qrn qn dc {vodc}
 
 .control
 set num_threads=1
+* the rint chains' inner nodes conduct near 1e-16 s at the slow corner, so
+* rounding moves them by about 0.1 mv between newton iterations: the
+* operating point is taken to 1 mv on each node voltage
+option vntol=1e-3
 op
 let idd_ua = -i(vdd)*1e6 - 1
 let outp_v = v(outp) - v(vcm)

@@ -7,8 +7,8 @@ open, referred through Cdsl/Cin (the bench's method, as planned).
 ## Attempt 1
 
 Runs: `signoff sim signoff/channel.toml noise --corner typical`, `--corner slow`
-and `--corner fast`, on the working tree committed as the commit that adds
-`benches/opstart.inc` (the first whose .noise converges at every corner).
+and `--corner fast`, on commit ea3a2b0 (the first whose .noise converges at
+every corner).
 
 | corner | white_floor_uvrms | servo_baseband_uvrms | noise_uvrms | row (at most 1) |
 |---|---|---|---|---|
