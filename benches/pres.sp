@@ -17,7 +17,7 @@ vrintb rintb 0 dc {vdd/2}
 * lone copies of cint, cdsl and cfb at their sizes in the netlists, so that
 * the servo corner takes the corner's own capacitance
 vcint cinta 0 dc 0 ac 1
-xcint cinta 0 cap_cmim w=230.9u l=230.9u
+xcint cinta 0 cap_cmim w=270.8u l=270.8u
 vcdsl cdsla 0 dc 0 ac 1
 xcdsl cdsla 0 cap_cmim w=57.7u l=57.7u
 vcfb cfba 0 dc 0 ac 1

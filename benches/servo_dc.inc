@@ -18,8 +18,8 @@ xrn2 rn1 rn2 inn pres
 xrn3 rn2 rn3 inn pres
 xrn4 rn3 sumn inn pres
 
-xcip outp sump cap_cmim w=230.9u l=230.9u
-xcin outn sumn cap_cmim w=230.9u l=230.9u
+xcip outp sump cap_cmim w=270.8u l=270.8u
+xcin outn sumn cap_cmim w=270.8u l=270.8u
 
 xota sump sumn drvn drvp vref ib vdd vss ota_servo
 * common-mode reference step for the cmfb loop: outcm/vref = T/(1 + T)

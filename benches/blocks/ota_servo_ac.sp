@@ -17,11 +17,11 @@ xrn2 rn1 rn2 fltn pres
 xrn3 rn2 rn3 fltn pres
 xrn4 rn3 sumn fltn pres
 
-* cint 80 pF behind the loop break; the integrator takes outp back to sumn
+* cint 110 pF behind the loop break; the integrator takes outp back to sumn
 lbrkp outp brkp 1e12
 lbrkn outn brkn 1e12
-xcip brkp sumn cap_cmim w=230.9u l=230.9u
-xcin brkn sump cap_cmim w=230.9u l=230.9u
+xcip brkp sumn cap_cmim w=270.8u l=270.8u
+xcin brkn sump cap_cmim w=270.8u l=270.8u
 vinjp injp 0 dc 0 ac 0.5
 vinjn injn 0 dc 0 ac -0.5
 cinjp injp brkp 1
