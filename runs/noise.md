@@ -29,7 +29,7 @@ overstates it there; the plan accepts that overstatement as the safe side.
 Cint from 80 to 110 pF a side (`spice/servo.spice`, MIM 270.8 um square),
 which lowers Rint's noise on it by 80/110; nothing else changed. Runs:
 `signoff sim signoff/channel.toml noise --corner typical`, `--corner slow`
-and `--corner fast` on the commit that makes this change.
+and `--corner fast` on commit f73e006, which makes this change.
 
 | corner | white_floor_uvrms | servo_baseband_uvrms | noise_uvrms | row (at most 1) |
 |---|---|---|---|---|
