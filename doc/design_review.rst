@@ -36,7 +36,7 @@ The channel plan was reviewed before design work by reading the specification an
      - .op, .ac and .noise. The servo's only feedback runs through capacitors, so its DC solution sits at a rail and pm_servo would measure a saturated amplifier.
      - moderate
      - A bench fixture across each Cint, 1 TH in series with a DC source at the settled output.
-     - ``benches/servo_dc.inc`` in the noise, pres, pm_main and pm_servo benches
+     - ``benches/servo_dc.inc`` in the noise, pres, pm_main and pm_servo benches, whose operating points start from ``benches/opstart.inc`` and converge at all three corners
    * - 6
      - 500 mV offset, slow, 3.0 V, 0 C. With one chopper size the input and servo charges settle with time constants four apart, do not cancel within the edge, and the virtual ground swings about 0.36 V.
      - moderate
@@ -71,17 +71,17 @@ The channel plan was reviewed before design work by reading the specification an
      - Noise row. With the servo unchopped, most of the noise power (servo OTA 1/f noise, Rint) lies at baseband, which the 3 to 5 kHz floor with held choppers cannot see.
      - serious
      - The noise row judges the root sum of squares of the white-floor estimate and the servo's baseband noise from a .noise of a lone servo, referred through Cdsl/Cin.
-     - noise row; not built yet (``signoff/pending``). The servo OTA's own .noise gives 1.64 uVrms at its input from 0.5 to 100 Hz.
+     - noise bench: ``servo_baseband_uvrms`` from a lone servo with its fixture and filter, referred through Cdsl/Cin, and ``noise_uvrms`` the root sum of squares. With Cint raised to 110 pF a side it gives 0.592, 0.549 and 0.927 uVrms at typical, slow and fast (``runs/noise.md``, attempt 2, commit f73e006); at 80 pF fast gave 1.124 (attempt 1).
    * - 13
      - Fast corner, 70 C. Pseudo-resistors fall by one to two decades; an Rint of 1 to 3 GOhm would put the servo corner at tens of hertz.
      - serious
      - Rint is a chain of four units of the Rfb pseudo-resistor, which is at least 2 GOhm at that corner for Cfb's 400 Hz limit.
-     - pres block bench: 7.0 GOhm a unit at fast and 70 C, so Rint is about 28 GOhm. The pres bench's rint_gohm and servo_corner_hz are not built yet (``signoff/pending``).
+     - pres bench at 70 C, typical / slow / fast: ``rint_gohm`` 150.5 / 702.5 / 27.9 and ``servo_corner_hz`` 0.240 / 0.047 / 1.44 with Cint of 110 pF (``signoff sim ... pres``, commit f73e006), from a lone Rint chain and lone copies of Cint, Cdsl and Cfb at the corner.
    * - 14
      - pm_servo. A quarter-scale copy of the main OTA sees a feedback factor near one and picofarads of load, and its margin falls to about 13 degrees.
      - moderate
      - ota_servo has its own Miller compensation for that loop.
-     - servo OTA block bench: 63.1 degrees differential, 79.7 common mode. pm_servo in the channel fails in its operating point (``signoff/pending``).
+     - pm_servo in the channel, with Cint, Cdsl, CHdsl and the filter as load: 80.0 / 79.24 / 81.17 degrees differential and 79.79 / 82.57 / 75.25 common mode at typical / slow / fast (commit f73e006). Servo OTA block bench: 63.1 degrees differential, 79.7 common mode.
    * - 15
      - Residual offset. A 10 uV residual drives 6 fA through Rint and a drift below ngspice's default tolerances, so a drift method reports solver tolerance.
      - moderate
