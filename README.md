@@ -2,7 +2,7 @@
 
 kinetic-lead is a biopotential channel for ECG and EEG patch chips on IHP SG13G2. It is a fully differential, chopper-stabilised, capacitively coupled instrumentation amplifier with 40 dB of gain (Cin/Cfb = 20 pF/200 fF), built from 3.3 V devices. A DC servo, an integrator on Rint and Cint that feeds back through Cdsl, cancels up to 500 mV of electrode offset; a 5-bit trim DAC nulls the chopped offset of the main OTA; a 500 Hz RC filter follows the output.
 
-The channel is not signed off. Every block exists as a transistor netlist and the whole channel, clock, choppers, servo, trim DAC and filter included, gives 39.83 dB at the typical corner. The noise, phase-margin, feedback-corner, supply-current and start-up rows are met at every corner where they apply; the gain at the fast corner falls short, the ripple search and the 500 mV offset run do not give a figure yet, and the model and layouts are not built. Open items are listed in `signoff/pending`, which CI prints; design failures met on the way are in `doc/failures.rst`.
+The channel is not signed off. Every block exists as a transistor netlist and the whole channel, clock, choppers, servo, trim DAC and filter included, gives 39.82 dB at the typical corner. The noise, phase-margin, feedback-corner, supply-current and start-up rows are met at every corner where they apply; the gain at the fast corner falls short, the ripple search and the 500 mV offset run do not give a figure yet, and the model and layouts are not built. Open items are listed in `signoff/pending`, which CI prints; design failures met on the way are in `doc/failures.rst`.
 
 ## Block diagram
 
@@ -23,8 +23,8 @@ Only a `signoff run` whose last line is SIGNOFF PASS signs the channel off. The 
 
 | Figure | Value | Run |
 |---|---|---|
-| Gain, 1 mV at 100 Hz on 300 mV offset (function_typical) | 39.83 dB, mean of outp - outn 4.05 mV | `signoff sim signoff/channel.toml gain --corner typical`, commit 46058cd |
-| Gain at slow and fast (gain row, 39.5 to 40.5 dB) | slow 40.14 dB (mean -35.3 mV); fast 35.69 dB (mean -19.1 mV) | `signoff sim signoff/channel.toml gain --corner slow` and `--corner fast`, commit 46058cd benches |
+| Gain, 1 mV at 100 Hz on 300 mV offset (function_typical) | 39.82 dB, mean of outp - outn 6.11 mV (39.83 dB, 4.05 mV with Cint of 80 pF, commit 46058cd) | `signoff sim signoff/channel.toml gain --corner typical`, commit f73e006 |
+| Gain at slow and fast (gain row, 39.5 to 40.5 dB) | slow 40.14 dB (mean -35.3 mV); fast 35.69 dB (mean -19.1 mV), unmet; see `runs/gain_fast.md` | `signoff sim signoff/channel.toml gain --corner slow` and `--corner fast`, commit 46058cd benches, Cint of 80 pF |
 | Gain at typical with trim code +15 | 40.16 dB, mean 4.81 mV | the gain bench with `trim=15`, typical, commit 46058cd; see `runs/` |
 | Noise 0.5 to 100 Hz, input-referred estimate (noise, limit 1 uVrms) | typical 0.592, slow 0.549, fast 0.927 uVrms; white floor 0.388 / 0.363 / 0.438, servo baseband 0.447 / 0.412 / 0.817 | `signoff sim signoff/channel.toml noise --corner typical` (and slow, fast), commit f73e006; `runs/noise.md` |
 | Main OTA phase margin in the channel, DM / CM (pm_main, at least 55 deg) | typical 89.90 / 62.63, slow 89.95 / 64.11, fast 89.65 / 60.95 deg | `signoff sim signoff/channel.toml pm_main`, each corner, commit ea3a2b0 |

@@ -5,22 +5,22 @@ Run: the trim search's own deck (`kinetic_lead.trim.deck`, trim code 0,
 typical corner's model sections as `signoff sim` writes them, run by hand
 with ngspice on the netlists of commit ec2e71f (Cint 80 pF a side). It took
 8.3 minutes alone on the machine. Fits with `kinetic_lead.fit.fit_ripple` on
-consecutive 0.5 ms windows of outp - outn:
+consecutive 0.5 ms windows of outp - outn; the mean is weighted by the time
+each point stands for, as `kinetic_lead.fit.settled_mean` weights it (a plain
+mean of the points reads 60 to 67 mV, because the steps crowd around the
+clock edges, where the output spikes):
 
-| window (ms) | signed ripple at the output (mV) | input-referred (mV) | mean of outp - outn (mV) |
+| window (ms) | signed ripple at the output (mV) | input-referred (mV) | time-weighted mean of outp - outn (mV) |
 |---|---|---|---|
-| 0.5 to 1.0 | 9.320 | 0.0932 | 67.5 |
-| 1.0 to 1.5 | 9.839 | 0.0984 | 65.1 |
-| 1.5 to 2.0 | 10.374 | 0.1037 | 64.1 |
-| 2.0 to 2.5 | 10.908 | 0.1091 | 63.7 |
-| 2.5 to 3.0 | 11.447 | 0.1145 | 61.9 |
-| 3.0 to 3.5 | 11.993 | 0.1199 | 60.3 |
-| 3.5 to 4.0 | 12.547 | 0.1255 | 60.0 |
+| 0.5 to 1.0 | 9.320 | 0.0932 | 17.2 |
+| 1.0 to 1.5 | 9.839 | 0.0984 | 15.1 |
+| 1.5 to 2.0 | 10.374 | 0.1037 | 13.3 |
+| 2.0 to 2.5 | 10.908 | 0.1091 | 11.9 |
+| 2.5 to 3.0 | 11.447 | 0.1145 | 10.6 |
+| 3.0 to 3.5 | 11.993 | 0.1199 | 9.5 |
+| 3.5 to 4.0 | 12.547 | 0.1255 | 8.6 |
 
-The first two windows agree within the search's 10 % (0.0932 and 0.0984 mV
-at the input), but the mean of outp - outn over them is 66 mV, over the
-fit's 50 mV settled bound, so the search stops at its untrimmed run. The
-mean falls by about 2 mV a millisecond and the ripple grows by about 5 % a
-millisecond over the 4 ms, so the channel is still settling there. The
-untrimmed ripple, 0.09 to 0.13 mV at the input, is far inside the
-specification's 1 mV.
+The search's two windows (0.5 to 1.5 ms) agree within its 10 % and the mean
+over them, 16.1 mV, is inside the 50 mV settled bound, so on this netlist
+the untrimmed run passes the search's checks with 0.0984 mV at the input.
+The ripple still grows by about 5 % a millisecond over the 4 ms.
