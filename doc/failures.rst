@@ -197,3 +197,35 @@ increase".
 time with 10 digits, so neighbouring points came out equal.
 
 *Fix:* the decks that write waveforms set ``numdgt=16``.
+
+Servo baseband noise over the limit at the fast corner
+------------------------------------------------------
+
+*Seen:* the noise bench gave 1.124 uVrms at fast against the 1 uVrms limit,
+with 1.033 uVrms of it from the lone servo (commit ea3a2b0).
+
+*Cause:* at fast and 70 C Rint falls to 27.9 GOhm, and its current noise
+integrates on Cint; with the lone servo's loop open, the bench counts it
+down to 0.5 Hz. With 80 pF that share was about 0.93 uVrms at the input.
+
+*Fix:* Cint of 110 pF a side: 0.927 uVrms at fast, 0.592 at typical
+(``runs/noise.md``, attempt 2).
+
+Gain low at the fast corner (open)
+----------------------------------
+
+*Seen:* 35.69 dB at fast against 39.5 to 40.5 dB; typical and slow meet the
+row.
+
+*Cause, as far as it was traced:* with 300 mV of electrode offset, every
+clock edge puts a spike of 0.25 to 0.9 V on outp - outn; with the
+pseudo-resistor Rfb, which is about 7 GOhm at fast and 70 C and conducts far
+more at a few hundred millivolts, the tone's share of the output falls in
+one chopper phase. Without the offset, or with a linear Rfb, the two phases
+sit evenly about the ideal (``runs/gain_fast.md``).
+
+*Tried:* a 20 pF reservoir at each servo output gave 39.39 dB at fast but
+stopped the typical transient at its first time point, so it is not in the
+product.
+
+*Status:* open, in ``signoff/pending``.
