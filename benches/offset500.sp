@@ -12,20 +12,18 @@ kinetic-lead offset500: gain at 0 and at 500 mV of electrode offset
 * would print as equal times
 set numdgt=16
 set wr_singlescale
-* 7 ms each: the fit takes five whole periods of the tone from 2 ms, so that
-* both runs fit in the bench's bound at the slow corner under CI load
-tran 0.5u 7m
+tran 0.5u 12m
 let diff = v(outp) - v(outn)
 wrdata zero.dat diff
 
 alterparam voff=0.5
 reset
-tran 0.5u 7m
+tran 0.5u 12m
 let diff = v(outp) - v(outn)
 wrdata full.dat diff
 let vg = v(xch.vgp) - v(xch.vgn)
-meas tran vg_peak max vg from=2m to=7m
-meas tran vg_trough min vg from=2m to=7m
+meas tran vg_peak max vg from=2m to=12m
+meas tran vg_trough min vg from=2m to=12m
 let vg_excursion_mv = 1000*max(abs(vg_peak), abs(vg_trough))
 print vg_excursion_mv
 .endc

@@ -24,3 +24,18 @@ The search's two windows (0.5 to 1.5 ms) agree within its 10 % and the mean
 over them, 16.1 mV, is inside the 50 mV settled bound, so on this netlist
 the untrimmed run passes the search's checks with 0.0984 mV at the input.
 The ripple still grows by about 5 % a millisecond over the 4 ms.
+
+## The search at typical, no mismatch
+
+Run: `signoff sim signoff/channel.toml ripple --corner typical --samples 0`
+on commit 24529db (Cint 110 pF). The untrimmed run passes its checks; the
+next one, at a full code, does not settle within the search's windows:
+
+    search code +0: signed ripple 0.09457 mV
+    trim: ripple not steady: 7.0118 and 9.3688 mV in consecutive windows
+
+At a full trim code the chopped offset is about 3.75 mV at the OTA input,
+and its ripple has not settled by 0.5 to 1.5 ms. Later windows would need
+transients of several milliseconds for each of the search's seven or so
+codes, which at about 2 minutes a millisecond alone (twice that under CI
+load) does not fit the bench's bound.
