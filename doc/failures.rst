@@ -229,3 +229,15 @@ stopped the typical transient at its first time point, so it is not in the
 product.
 
 *Status:* open, in ``signoff/pending``.
+
+Shortened offset500 runs refused by the fit
+-------------------------------------------
+
+*Seen:* with both offset500 transients cut from 12 to 7 ms to fit the
+bench's bound, the fit refused the window: "window of 0.500 periods is
+shorter than one period".
+
+*Cause:* the tone is 100 Hz, so 2 to 12 ms is one whole period, not ten;
+2 to 7 ms is half of one.
+
+*Fix:* the runs are 12 ms again; the row stays pending on its run time.
