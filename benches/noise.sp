@@ -6,22 +6,18 @@ kinetic-lead noise: white floor near 4 kHz with the choppers held, and the servo
 .include benches/channel.inc
 .include benches/opstart.inc
 
-* lone copy of the servo with its dc fixture, for its own baseband noise. The
-* servo itself is not chopped, so its noise from 0.5 to 100 Hz stays at
-* baseband and the held-chopper floor near 4 kHz cannot see it. Its inputs
-* are the filter's outputs, the filter driven from one mid-supply source (the
-* main ota's output impedance is far below the filter's 9.95 mohm); its
-* reference and its 1 ua bias (as the bias block gives it) are ideal, so that
-* nothing of the channel reaches it.
-* The servo loop is open here, which overstates the term when the servo
-* corner is high.
+* lone servo for its baseband noise
+* the servo is not chopped, so the held-chopper floor near 4 khz cannot see its
+* noise; the filter is driven from one mid-supply source, and the reference
+* and 1 ua bias are ideal so that nothing of the channel reaches it. the open
+* servo loop overstates the term when the servo corner is high
 .param ibservo=1u
 vlone lonein 0 dc {vdd/2} ac 1
 xlonefilter lonein lonein lonefp lonefn 0 lpf
 vlonecm lonecm 0 dc {vdd/2}
 ilonebias vdd loneib dc {ibservo}
 xlone lonefp lonefn lonesvp lonesvn lonecm loneib vdd 0 servo
-* the servo output reaches the main ota's input through cdsl against cin
+* servo output to main input
 .csparam referral={cdsl/cin}
 
 .control

@@ -6,16 +6,16 @@ kinetic-lead pres: high-pass corner of cfb and rfb, choppers held, and the servo
 .include benches/channel.inc
 .include benches/opstart.inc
 
-* lone rint chain, four pres units as in the servo, wells on the chain input,
-* both ends at mid supply as the servo holds them; its own ac source
+* lone rint chain
+* four units with their wells on the chain input, both ends at mid supply
 vrinta rinta 0 dc {vdd/2} ac 1
 xri1 rinta ri1 rinta pres
 xri2 ri1 ri2 rinta pres
 xri3 ri2 ri3 rinta pres
 xri4 ri3 rintb rinta pres
 vrintb rintb 0 dc {vdd/2}
-* lone copies of cint, cdsl and cfb at their sizes in the netlists, so that
-* the servo corner takes the corner's own capacitance
+* lone cint, cdsl and cfb
+* the sizes of the netlists, so the servo corner takes the corner's capacitance
 vcint cinta 0 dc 0 ac 1
 xcint cinta 0 cap_cmim w=270.8u l=270.8u
 vcdsl cdsla 0 dc 0 ac 1
@@ -39,9 +39,9 @@ end
 let below = index - 1
 let corner_hz = f[below]*exp(ln(f[index]/f[below])*(target - gain[below])/(gain[index] - gain[below]))
 let midband_db = vecmax(gain)
-* rint at the lowest frequency, where its wells' capacitance carries nothing
+* rint at the lowest frequency
 let rint_gohm = real(1/i(vrintb))[0]/1e9
-* capacitances from the current into each lone capacitor at 1 khz
+* capacitances at 1 khz
 let k = 0
 while f[k] < 1000
   let k = k + 1
@@ -49,7 +49,7 @@ end
 let cint = -imag(i(vcint))[k]/(2*pi*f[k])
 let cdsl = -imag(i(vcdsl))[k]/(2*pi*f[k])
 let cfb = -imag(i(vcfb))[k]/(2*pi*f[k])
-* the servo loop gain is (cdsl/cfb)/(s rint cint), which crosses one here
+* servo loop gain (cdsl/cfb)/(s rint cint) crosses one here
 let servo_corner_hz = (cdsl/cfb)/(2*pi*rint_gohm*1e9*cint)
 print midband_db corner_hz rint_gohm servo_corner_hz cint cdsl cfb
 .endc

@@ -1,18 +1,10 @@
-"""Operating-point starts for the channel's .op, .ac and .noise benches.
+"""Nodesets for the channel's .op, .ac and .noise benches.
 
-The channel's operating point does not converge from ngspice's default start
-(see the design failures note). This generator runs, at each corner of the
-locked limits and each electrode offset that a bench uses, a 1 ms transient
-of the channel with its choppers held, started from the pinned operating
-point of benches/settled.inc. With the clock held nothing switches, and the
-last time point is near the operating point; its node voltages are written
-as .nodeset lines to benches/opstart/CORNER_OFFSETmv.inc, which
-benches/opstart.inc selects by the corner's supply and the bench's offset.
-
-Run it again after any change to a netlist in spice/ or to the channel's
-bench files:
-
-    python3 -m kinetic_lead.opstart
+The channel's operating point does not converge from ngspice's default
+start. A 1 ms transient with the choppers held, from the pinned start of
+benches/settled.inc, ends near it, and its last point is written as nodesets
+for each corner and electrode offset. They must be generated again after any
+change to a netlist (make opstart).
 """
 
 import argparse
