@@ -225,8 +225,10 @@ one chopper phase. Without the offset, or with a linear Rfb, the two phases
 sit evenly about the ideal (``runs/gain_fast.md``).
 
 *Tried:* a 20 pF reservoir at each servo output gave 39.39 dB at fast but
-stopped the typical transient at its first time point, so it is not in the
-product.
+stopped the typical transient at its first time point. A 40 pF reservoir
+across the servo outputs gave 39.667 dB at fast and 40.06 dB at typical, but
+moved the slow corner's mean of outp - outn to -64.7 mV, past the fit's
+50 mV bound. Neither is in the product.
 
 *Status:* open, in ``signoff/pending``.
 

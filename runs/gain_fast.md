@@ -47,3 +47,23 @@ At typical the same copy stops at its first time point ("timestep too
 small", node fltn) with 20 or 40 pF, while the channel as built starts;
 the cause was not traced, so the reservoir is not in the product. Best
 figure of the product at fast: 35.69 dB.
+
+## Attempt 3: a differential reservoir across the servo outputs
+
+A MIM across the two servo outputs, beside CHdsl, which starts at typical
+where the reservoirs to ground did not. Runs: the gain deck for 12 ms at
+fast, by hand as above (netlists of commit 91421ce otherwise):
+
+| reservoir | gain at fast | mean of outp - outn |
+|---|---|---|
+| 40 pF (163.3 um square) | 39.667 dB | 10.758 mV |
+
+With the 40 pF reservoir in `spice/channel.spice`, `signoff sim
+signoff/channel.toml gain` gave 40.0576 dB at typical (mean -26.7 mV), but
+at slow the fit refused the run: the mean of outp - outn was -64.7 mV, over
+the 50 mV settled bound, where the channel as built gives 40.14 dB. The
+held-chopper transient that generates the fast corner's 500 mV nodesets
+also stopped on "timestep too small" at the reservoir or the servo probe for
+most time steps tried. The reservoir is therefore not in the product. Best
+figure of the product at fast: 35.69 dB; best figure at fast with a
+reservoir: 39.667 dB.
