@@ -23,16 +23,16 @@ Only a `signoff run` whose last line is SIGNOFF PASS signs the channel off. The 
 
 | Figure | Value | Run |
 |---|---|---|
-| Gain, 1 mV at 100 Hz on 300 mV offset (function_typical) | 39.82 dB, mean of outp - outn 6.11 mV (39.83 dB, 4.05 mV with Cint of 80 pF, commit 46058cd) | `signoff sim signoff/channel.toml gain --corner typical`, commit f73e006 |
-| Gain at slow and fast (gain row, 39.5 to 40.5 dB) | slow 40.14 dB (mean -35.3 mV); fast 35.69 dB (mean -19.1 mV), unmet; see `runs/gain_fast.md` | `signoff sim signoff/channel.toml gain --corner slow` and `--corner fast`, commit 46058cd benches, Cint of 80 pF |
+| Gain, 1 mV at 100 Hz on 300 mV offset (function_typical) | 39.82 dB, mean of outp - outn 6.11 mV | CI run of commit de7c436 (`runs/ci.md`) |
+| Gain at slow and fast (gain row, 39.5 to 40.5 dB) | slow 40.14 dB (mean -33.3 mV); fast 35.22 dB (mean -20.5 mV), unmet; see `runs/gain_fast.md` | CI run of commit de7c436 |
 | Gain at typical with trim code +15 | 40.16 dB, mean 4.81 mV | the gain bench with `trim=15`, typical, commit 46058cd; see `runs/` |
-| Noise 0.5 to 100 Hz, input-referred estimate (noise, limit 1 uVrms) | typical 0.592, slow 0.549, fast 0.927 uVrms; white floor 0.388 / 0.363 / 0.438, servo baseband 0.447 / 0.412 / 0.817 | `signoff sim signoff/channel.toml noise --corner typical` (and slow, fast), commit f73e006; `runs/noise.md` |
-| Main OTA phase margin in the channel, DM / CM (pm_main, at least 55 deg) | typical 89.90 / 62.63, slow 89.95 / 64.11, fast 89.65 / 60.95 deg | `signoff sim signoff/channel.toml pm_main`, each corner, commit ea3a2b0 |
-| Servo OTA phase margin in the channel, DM / CM (pm_servo, at least 55 deg) | typical 80.00 / 79.79, slow 79.24 / 82.57, fast 81.17 / 75.25 deg | `signoff sim signoff/channel.toml pm_servo`, each corner, commit f73e006 |
-| Cfb and Rfb high-pass corner, choppers held, 70 C (feedback_corner, at most 400 Hz) | typical 20.67, slow 3.64, fast 126.48 Hz | `signoff sim signoff/channel.toml pres`, each corner, commit f73e006 |
+| Noise 0.5 to 100 Hz, input-referred estimate (noise, limit 1 uVrms) | typical 0.592, slow 0.549, fast 0.927 uVrms; white floor 0.388 / 0.363 / 0.438, servo baseband 0.447 / 0.412 / 0.817 | `signoff sim signoff/channel.toml noise --corner typical` (and slow, fast), commit f73e006, and the same in the CI run of commit de7c436; `runs/noise.md` |
+| Main OTA phase margin in the channel, DM / CM (pm_main, at least 55 deg) | typical 89.90 / 62.63, slow 89.95 / 64.11, fast 89.65 / 60.95 deg | `signoff sim signoff/channel.toml pm_main`, each corner, commit ea3a2b0, and the same in the CI run of commit de7c436 |
+| Servo OTA phase margin in the channel, DM / CM (pm_servo, at least 55 deg) | typical 80.00 / 79.79, slow 79.24 / 82.57, fast 81.17 / 75.25 deg | `signoff sim signoff/channel.toml pm_servo`, each corner, commit f73e006, and the same in the CI run of commit de7c436 |
+| Cfb and Rfb high-pass corner, choppers held, 70 C (feedback_corner, at most 400 Hz) | typical 20.67, slow 3.64, fast 126.48 Hz | `signoff sim signoff/channel.toml pres`, each corner, commit f73e006, and the same in the CI run of commit de7c436 |
 | Rint and the servo corner it gives, 70 C | 150.5 / 702.5 / 27.9 GOhm; 0.240 / 0.047 / 1.44 Hz (typical / slow / fast) | the same pres runs |
-| Supply current, 3.3 V, 27 C (supply_current, limit 100 uA) | 61.82 uA with the clock running | CI run of commit eedf400 (`runs/ci.md`) |
-| Output CM error 500 us after power-up (startup, limit 50 mV) | 29.59 mV at the worst corner (23.4 typical, 17.7 fast before the clock fix) | CI run of commit eedf400 (`runs/ci.md`); `signoff sim` at each corner, commit 0986007 |
+| Supply current, 3.3 V, 27 C (supply_current, limit 100 uA) | 61.82 uA with the clock running | CI run of commit de7c436 (`runs/ci.md`) |
+| Output CM error 500 us after power-up (startup, limit 50 mV) | 29.53 mV at the worst corner (slow); 23.34 typical, 17.69 fast | CI run of commit de7c436 (`runs/ci.md`) |
 | Main OTA: current, loop margin DM / CM | 47.2 uA; 89.5 deg at 30 kHz / 62.2 deg | `benches/blocks/ota_ac.sp`, typical, commit 73af3da |
 | Main OTA input noise near 4 kHz | 26.6 nV/rtHz | `benches/blocks/ota_ac.sp`, typical, commit 73af3da |
 | Servo OTA: current, loop margin DM / CM, gain | 8.8 uA; 63.1 / 79.7 deg; 151 dB | `benches/blocks/ota_servo_ac.sp`, typical, commit a1b1783 |
@@ -42,7 +42,7 @@ Only a `signoff run` whose last line is SIGNOFF PASS signs the channel off. The 
 | Trim DAC LSB | 27.5 nA, 0.251 mV against a 200u/2u pair at 6 uA | `benches/blocks/trimdac_codes.sp`, typical, commit a1b1783 |
 | Clock non-overlap | 20.4 / 20.5 ns (19.3 to 21.5 over corners) | `benches/blocks/clkgen_tran.sp`, commit a1b1783 |
 
-The final CI run's wall time and simulation time are in `runs/`. A planted fault, `tests/faults/cmfb_swapped.patch` (the main OTA's CMFB gates swapped), must fail the start-up row; `signoff run` applies it to a copy.
+The final CI run's wall time and simulation time are in `runs/ci.md`, and the datasheet's curves in `doc/datasheet.rst`. A planted fault, `tests/faults/cmfb_swapped.patch` (the main OTA's CMFB gates swapped), must fail the start-up row; `signoff run` applies it to a copy.
 
 ## Tools
 
