@@ -74,6 +74,12 @@ def phase_margin(freq, loop):
     return crossing, 180 + math.degrees(at_crossing)
 
 
+def report(mode, freq, loop):
+    crossing, margin = phase_margin(freq, loop)
+    print(f"{mode}_unity_hz = {crossing:.4g}")
+    print(f"{mode}_deg = {margin:.2f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kinetic_lead.loop")
     parser.add_argument("modes", nargs="*", help="loops broken by voltage and current injection;"
@@ -88,9 +94,7 @@ def main(argv=None):
     for mode in args.follower:
         try:
             freq, response = read_complex(os.path.join(args.dir, f"{mode}_h.dat"))
-            crossing, margin = phase_margin(freq, from_follower(response))
-            print(f"{mode}_unity_hz = {crossing:.4g}")
-            print(f"{mode}_deg = {margin:.2f}")
+            report(mode, freq, from_follower(response))
         except LoopError as error:
             print(f"loop {mode}: {error}", file=sys.stderr)
             status = 1
@@ -100,9 +104,7 @@ def main(argv=None):
             freq_i, current = read_complex(os.path.join(args.dir, f"{mode}_i.dat"))
             if len(freq) != len(freq_i) or not np.allclose(freq, freq_i):
                 raise LoopError("the two injections were swept over different frequencies")
-            crossing, margin = phase_margin(freq, combine(voltage, current))
-            print(f"{mode}_unity_hz = {crossing:.4g}")
-            print(f"{mode}_deg = {margin:.2f}")
+            report(mode, freq, combine(voltage, current))
         except LoopError as error:
             print(f"loop {mode}: {error}", file=sys.stderr)
             status = 1

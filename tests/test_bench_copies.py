@@ -36,3 +36,26 @@ def test_servo_fixture_copy_differs_only_by_probes_and_fixture():
     copy = devices("benches/servo_dc.inc", extra)
     copy = [line.replace(" drvn drvp ", " outn outp ").replace(" vref ", " vcm ") for line in copy]
     assert copy == product
+
+
+def sizes(path, name):
+    """w= of an instance, by name, in a netlist."""
+    for line in devices(path):
+        fields = line.split()
+        if fields[0] == name:
+            return next(field for field in fields if field.startswith("w="))
+    raise AssertionError(f"{path} has no {name}")
+
+
+def test_lone_capacitors_of_the_benches_match_the_netlists():
+    cint = sizes("spice/servo.spice", "xcip")
+    assert sizes("benches/pres.sp", "xcint") == cint
+    assert sizes("benches/blocks/ota_servo_ac.sp", "xcip") == cint
+    assert sizes("benches/pres.sp", "xcdsl") == sizes("spice/channel.spice", "xcdslp")
+    assert sizes("benches/pres.sp", "xcfb") == sizes("spice/channel.spice", "xcfbp")
+
+
+def test_lone_rint_chain_has_the_servo_chain_length():
+    servo = [line for line in devices("spice/servo.spice") if line.startswith("xrp")]
+    lone = [line for line in devices("benches/pres.sp") if line.startswith("xri")]
+    assert len(lone) == len(servo)

@@ -71,3 +71,24 @@ def test_header_loads_the_corner_sections(monkeypatch):
     assert ".lib /kit/models/cornerMOShv.lib mos_ss" in text
     assert ".lib /kit/models/cornerRES.lib res_wcs" in text
     assert ".temp 0" in text and ".param vdd=3.0" in text
+
+
+def test_selector_names_every_corner_and_offset():
+    import os
+    found, _, _ = opstart.corners(os.path.join(opstart.ROOT, "signoff", "channel.toml"))
+    with open(os.path.join(opstart.ROOT, "benches", "opstart.inc")) as handle:
+        text = handle.read()
+    for corner in found:
+        assert f"abs(vdd - {corner['vdd']})" in text
+        for offset_mv in opstart.OFFSETS_MV:
+            name = f"{corner['name']}_{offset_mv}mv"
+            assert f".include benches/opstart/{name}.inc" in text
+            assert os.path.exists(os.path.join(opstart.ROOT, "benches", "opstart", name + ".inc"))
+
+
+def test_lone_servo_names_are_those_of_the_noise_bench():
+    import os
+    with open(os.path.join(opstart.ROOT, "benches", "noise.sp")) as handle:
+        bench = handle.read()
+    for alias in list(opstart.LONE_NODES.values()) + [p.rstrip(".") for p in opstart.LONE_PREFIXES.values()]:
+        assert alias in bench
