@@ -22,9 +22,25 @@ vcdsl cdsla 0 dc 0 ac 1
 xcdsl cdsla 0 cap_cmim w=57.7u l=57.7u
 vcfb cfba 0 dc 0 ac 1
 xcfb cfba 0 cap_cmim w=11.5u l=11.5u
+vcin cina 0 dc 0 ac 1
+xcin cina 0 cap_cmim w=115.4u l=115.4u
+* lone rfb units, well on the driven side as in the channel, at the peak that
+* a 1 mv tone at 40 db puts across each side's rfb (50 mv), either sign; the
+* behavioural model takes their chord resistance
+.param vrfbpeak=50m
+.csparam vrfbpeak={vrfbpeak}
+vrfbhi rfbhi 0 dc {vdd/2+vrfbpeak}
+xrfbhi rfbhi rfbmid rfbhi pres
+vrfblo rfblo 0 dc {vdd/2-vrfbpeak}
+xrfblo rfblo rfbmid rfblo pres
+vrfbmid rfbmid 0 dc {vdd/2}
 
 .control
-ac dec 40 0.5 20k
+op
+* chord resistance of one rfb unit: the mean of the two currents' magnitudes
+let rfb_chord_gohm = 2*vrfbpeak/(abs(i(vrfbhi)) + abs(i(vrfblo)))/1e9
+print rfb_chord_gohm
+ac dec 40 1m 20k
 let gain = db(v(outp) - v(outn))
 let f = real(frequency)
 let target = vecmax(gain) - 3
@@ -49,8 +65,9 @@ end
 let cint = -imag(i(vcint))[k]/(2*pi*f[k])
 let cdsl = -imag(i(vcdsl))[k]/(2*pi*f[k])
 let cfb = -imag(i(vcfb))[k]/(2*pi*f[k])
+let cin = -imag(i(vcin))[k]/(2*pi*f[k])
 * servo loop gain (cdsl/cfb)/(s rint cint) crosses one here
 let servo_corner_hz = (cdsl/cfb)/(2*pi*rint_gohm*1e9*cint)
-print midband_db corner_hz rint_gohm servo_corner_hz cint cdsl cfb
+print midband_db corner_hz rint_gohm servo_corner_hz cint cdsl cfb cin
 .endc
 .end

@@ -3,8 +3,12 @@
 * a dc source that holds the settled output (over 100 times the impedance of
 * cint from 0.5 Hz up). In a transient the inductor's current stays frozen, so
 * the servo still integrates. The noiseless 1 gohm in series carries no dc
-* current and lets the operating point converge. Probes at the ota outputs are
-* zero unless a loop-gain bench drives them.
+* current and lets the operating point converge; it is split in halves at both
+* ends of the inductor and source, because a branch current solved next to a
+* node that .ic pins is exact only to a few microamperes, and the inductor
+* would freeze that error (with mismatch, 0.18 uA through 1 gohm stopped the
+* first time step). Probes at the ota outputs are zero unless a loop-gain
+* bench drives them.
 .param svdm=0 svcm=0 sidm=0 sicm=0 svref=0
 
 .subckt servo inp inn outp outn vcm ib vdd vss
@@ -30,10 +34,12 @@ vproben outn drvn dc 0 ac {svcm-svdm}
 iprobep 0 outp dc 0 ac {sicm+sidm}
 iproben 0 outn dc 0 ac {sicm-sidm}
 
-lfixp outp fixp 1T
-rfixp fixp fixq 1g noisy=0
-vfixp fixq sump dc {vservo/2}
-lfixn outn fixn 1T
-rfixn fixn fixm 1g noisy=0
-vfixn fixm sumn dc {-vservo/2}
+rfixp outp fixp 0.5g noisy=0
+lfixp fixp fixq 1T
+vfixp fixq fixr dc {vservo/2}
+rfixr fixr sump 0.5g noisy=0
+rfixn outn fixn 0.5g noisy=0
+lfixn fixn fixm 1T
+vfixn fixm fixs dc {-vservo/2}
+rfixs fixs sumn 0.5g noisy=0
 .ends

@@ -97,10 +97,15 @@ def fit_ripple(t, y, fch, edge, start, stop):
     return {"signed": coef[0], "quadrature": coef[1], "offset": coef[2]}
 
 
+def window_mean(t, y, start, stop, period):
+    """Time-weighted mean over a window of whole periods."""
+    tw, yw = _window(np.asarray(t, float), np.asarray(y, float), start, stop, period)
+    return float(np.average(yw, weights=_weights(tw)))
+
+
 def settled_mean(t, y, start, stop, period):
     """Time-weighted mean of outp - outn over a window; refuses an unsettled channel."""
-    tw, yw = _window(np.asarray(t, float), np.asarray(y, float), start, stop, period)
-    mean = float(np.average(yw, weights=_weights(tw)))
+    mean = window_mean(t, y, start, stop, period)
     if abs(mean) > SETTLED_MEAN_V:
         raise FitError(f"mean of outp - outn is {mean * 1e3:.1f} mV, over "
                        f"{SETTLED_MEAN_V * 1e3:.0f} mV: the servo or electrode preset is off")
@@ -126,7 +131,7 @@ def _seconds(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kinetic_lead.fit")
-    parser.add_argument("bench", choices=["gain", "offset500"])
+    parser.add_argument("bench", choices=["gain"])
     parser.add_argument("--amplitude", type=_seconds, default=1e-3)
     parser.add_argument("--freq", type=float, default=100.0)
     parser.add_argument("--start", type=_seconds, default=2e-3)
@@ -135,21 +140,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        if args.bench == "gain":
-            gain, mean, _ = settled_gain(os.path.join(args.dir, "gain.dat"),
-                                         args.amplitude, args.freq, args.start, args.stop)
-            print(f"mean_mv = {mean * 1e3:.3f}")
-            print(f"gain_db = {gain:.4f}")
-        else:
-            zero, mean_zero, _ = settled_gain(os.path.join(args.dir, "zero.dat"),
-                                              args.amplitude, args.freq, args.start, args.stop)
-            full, mean_full, _ = settled_gain(os.path.join(args.dir, "full.dat"),
-                                              args.amplitude, args.freq, args.start, args.stop)
-            print(f"gain_zero_db = {zero:.4f}")
-            print(f"gain_full_db = {full:.4f}")
-            print(f"mean_zero_mv = {mean_zero * 1e3:.3f}")
-            print(f"mean_full_mv = {mean_full * 1e3:.3f}")
-            print(f"gain_shift_db = {abs(full - zero):.4f}")
+        gain, mean, _ = settled_gain(os.path.join(args.dir, "gain.dat"),
+                                     args.amplitude, args.freq, args.start, args.stop)
+        print(f"mean_mv = {mean * 1e3:.3f}")
+        print(f"gain_db = {gain:.4f}")
     except FitError as error:
         print(f"fit: {error}", file=sys.stderr)
         return 1

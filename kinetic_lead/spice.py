@@ -1,6 +1,7 @@
 """ngspice runs with the kit's compiled device models."""
 
 import os
+import re
 import subprocess
 
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
@@ -47,3 +48,36 @@ def run(deck_text, name, folder, timeout=1800, root=None):
     if result.returncode != 0 or "error" in result.stderr.lower():
         raise SimulationError(f"{name}: ngspice failed, see {folder}/{name}.log")
     return log
+
+
+def bench_deck(path, header, netlist, params=None):
+    """A bench deck with the corner's header and cells after its title line.
+
+    params replaces the value of named parameters on the deck's first .param
+    line; a name that is not there is an error.
+    """
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    if not lines:
+        raise SimulationError(f"{path}: empty deck")
+    body = "\n".join(lines[1:])
+    for name, value in (params or {}).items():
+        body, count = re.subn(rf"^(\.param\s.*\b{name}=)\S+", rf"\g<1>{value}", body,
+                              count=1, flags=re.M)
+        if count != 1:
+            raise SimulationError(f"{path}: no .param {name}= to set")
+    return "\n".join([lines[0], header, f".include {netlist}", body, ""])
+
+
+def printed(log, names, source):
+    """Values that a deck printed as 'name = number'; each must be there once."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{name}\s*=\s*(\S+)", log, re.M)
+        if len(found) != 1:
+            raise SimulationError(f"{source}: expected one printed {name}, found {len(found)}")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise SimulationError(f"{source}: {name} = {found[0]!r} is not a number")
+    return values

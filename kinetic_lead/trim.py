@@ -1,10 +1,19 @@
-"""Trim search: the ripple bench's command.
+"""Trim of the chopped offset: the ripple bench's command.
 
-The untrimmed channel is simulated first at 27 C and 3.3 V; a channel whose
-output mean is outside the settled window is not searched, since its ripple
-fit means nothing. Codes +15 and -15 must then bracket the untrimmed signed
-ripple. Successive approximation on the sign of the fitted ripple picks the
-code, which is judged at the corner's own conditions.
+At 27 C and 3.3 V, at the corner's process, the channel is run untrimmed and
+at codes -15 and +15; the untrimmed run's output mean must be inside the
+settled window, since a ripple fit on an unsettled channel means nothing. The
+trim DAC adds a current to the folding nodes in proportion to its code, so
+the signed ripple is taken as a line in the code: the code is the line's
+zero through the three runs, rounded and held to the trim range (the spikes'
+fundamental can exceed that range, and the trim then ends at a full code).
+That code is judged at the corner's own conditions.
+
+Each run is fitted in two consecutive windows. With mismatch the spikes at
+the clock edges make the ripple unsteady from window to window, so the
+search takes the mean of the two windows, and the judged figure is the
+larger of the two windows' magnitudes: an unsteady ripple is judged by its
+worse window.
 
 The residual offset after the filter is not computed here: it needs an
 operating point of a lone servo with its fixture, which is not built yet.
@@ -22,9 +31,8 @@ from kinetic_lead import fit, spice
 FCH = 4000.0
 GAIN = 100.0
 FULL_CODE = 15
+SEARCH_CODES = (0, -FULL_CODE, FULL_CODE)
 WINDOWS = [(0.5e-3, 1.0e-3), (1.0e-3, 1.5e-3)]
-AGREEMENT = 0.1
-AGREEMENT_FLOOR_V = 20e-6
 OFFSET_V = 0.3
 SEARCH_TEMP = 27
 SEARCH_VDD = 3.3
@@ -42,17 +50,20 @@ def header_at(text, temp, vdd):
     return re.sub(r"^\.param\s+vdd\s*=.*$", f".param vdd={vdd}", text, flags=re.M)
 
 
-def deck(header, netlist, root, code, stop, data):
+def deck(header, netlist, root, code, stop, data, voff=OFFSET_V, dvservo=0.0):
+    """A short transient of the running channel with no tone, writing outp - outn."""
     include = lambda path: f".include {os.path.join(root, path)}"
     return "\n".join([
-        f"ripple step, trim {code}",
+        f"channel step, trim {code}, {voff * 1e3:g} mV of electrode offset",
         header,
         f".include {netlist}",
-        f".param voff={OFFSET_V} amp=0 ftone=100 trim={code} held=0 acin=0 ramp=0",
+        f".param voff={voff} amp=0 ftone=100 trim={code} held=0 acin=0 ramp=0",
         include("benches/servo_dc.inc"),
         include("spice/channel.spice"),
         include("benches/channel.inc"),
         include("benches/settled.inc"),
+        # after benches/preset.inc, whose default it replaces (the last .param wins)
+        f".param dvservo={dvservo:.6g}",
         ".save v(outp) v(outn)",
         ".control",
         "set numdgt=16",
@@ -77,42 +88,29 @@ def read_columns(path, count):
     return data
 
 
-def signed_ripple(time, diff):
-    """Input-referred signed ripple; the two windows must agree."""
-    values = [fit.fit_ripple(time, diff, FCH, 0.0, start, stop)["signed"] / GAIN
-              for start, stop in WINDOWS]
-    tolerance = max(AGREEMENT * max(abs(v) for v in values), AGREEMENT_FLOOR_V / GAIN)
-    if abs(values[0] - values[1]) > tolerance:
-        raise TrimError(f"ripple not steady: {values[0] * 1e3:.4f} and "
-                        f"{values[1] * 1e3:.4f} mV in consecutive windows")
-    return values[1]
+def window_ripples(time, diff):
+    """Input-referred signed ripple in each window."""
+    return [fit.fit_ripple(time, diff, FCH, 0.0, start, stop)["signed"] / GAIN
+            for start, stop in WINDOWS]
 
 
-def search(measure):
-    """Successive approximation on the sign of measure(code); returns code and log."""
-    log = {}
+def trim_code(ripple):
+    """The code at the zero of the line through (code, signed ripple), in range.
 
-    def at(code):
-        if code not in log:
-            log[code] = measure(code)
-        return log[code]
-
-    untrimmed = at(0)
-    low, high = -FULL_CODE, FULL_CODE
-    if not min(at(low), at(high)) <= untrimmed <= max(at(low), at(high)):
-        raise TrimError(f"codes -15 and +15 give {at(low) * 1e3:.4f} and {at(high) * 1e3:.4f} mV, "
-                        f"which do not bracket the untrimmed {untrimmed * 1e3:.4f} mV")
-    if np.sign(at(low)) == np.sign(at(high)):
-        code = low if abs(at(low)) < abs(at(high)) else high
-        return code, log, "full code: the ripple lies outside the trim range"
-    while high - low > 1:
-        middle = (low + high) // 2
-        if np.sign(at(middle)) == np.sign(at(low)):
-            low = middle
-        else:
-            high = middle
-    code = low if abs(at(low)) <= abs(at(high)) else high
-    return code, log, "sign change found"
+    ripple maps each searched code to its signed ripple (the mean of its
+    windows). Returns the code and how it was found.
+    """
+    codes = sorted(ripple)
+    if len(codes) < 2:
+        raise TrimError("a line needs two codes")
+    slope, intercept = np.polyfit(codes, [ripple[code] for code in codes], 1)
+    if slope == 0:
+        raise TrimError("the ripple does not move with the trim code")
+    zero = -intercept / slope
+    if abs(zero) > FULL_CODE + 0.5:
+        code = FULL_CODE if zero > 0 else -FULL_CODE
+        return code, f"full code: the line's zero at {zero:.1f} lies outside the trim range"
+    return int(round(zero)), f"zero of the line at {zero:.2f}"
 
 
 def main(argv=None):
@@ -137,26 +135,28 @@ def main(argv=None):
 
     try:
         search_header = header_at(header, SEARCH_TEMP, SEARCH_VDD)
-
-        def measure(code):
+        searched = {}
+        for code in SEARCH_CODES:
             data = simulate(f"search_{code:+d}", search_header, code)
             if code == 0:
                 # a ripple fit on an unsettled channel means nothing
                 fit.settled_mean(data[:, 0], data[:, 1], WINDOWS[0][0], WINDOWS[-1][1], 1 / FCH)
-            value = signed_ripple(data[:, 0], data[:, 1])
-            print(f"search code {code:+d}: signed ripple {value * 1e3:.5f} mV")
-            return value
-
-        code, log, how = search(measure)
+            windows = window_ripples(data[:, 0], data[:, 1])
+            searched[code] = windows
+            print(f"search code {code:+d}: signed ripple " +
+                  " and ".join(f"{value * 1e3:.5f}" for value in windows) + " mV")
+        code, how = trim_code({code: float(np.mean(values)) for code, values in searched.items()})
         print(f"search: {how}, code {code:+d}")
         data = simulate("corner", header, code)
-        trimmed = signed_ripple(data[:, 0], data[:, 1])
+        trimmed = window_ripples(data[:, 0], data[:, 1])
+        print("corner: signed ripple " + " and ".join(f"{value * 1e3:.5f}" for value in trimmed)
+              + " mV")
     except (TrimError, fit.FitError, spice.SimulationError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
 
-    print(f"ripple_untrimmed_mv = {abs(log[0]) * 1e3:.5f}")
-    print(f"ripple_mv = {abs(trimmed) * 1e3:.5f}")
+    print(f"ripple_untrimmed_mv = {max(abs(v) for v in searched[0]) * 1e3:.5f}")
+    print(f"ripple_mv = {max(abs(v) for v in trimmed) * 1e3:.5f}")
     print(f"trim_code = {code}")
     return 0
 

@@ -32,7 +32,7 @@ def test_channel_probe_copy_differs_only_by_probes():
 def test_servo_fixture_copy_differs_only_by_probes_and_fixture():
     product = devices("spice/servo.spice")
     extra = ("vprobep", "vproben", "iprobep", "iproben", "vprobecm",
-             "lfixp", "rfixp", "vfixp", "lfixn", "rfixn", "vfixn")
+             "lfixp", "rfixp", "vfixp", "rfixr", "lfixn", "rfixn", "vfixn", "rfixs")
     copy = devices("benches/servo_dc.inc", extra)
     copy = [line.replace(" drvn drvp ", " outn outp ").replace(" vref ", " vcm ") for line in copy]
     assert copy == product
@@ -53,6 +53,7 @@ def test_lone_capacitors_of_the_benches_match_the_netlists():
     assert sizes("benches/blocks/ota_servo_ac.sp", "xcip") == cint
     assert sizes("benches/pres.sp", "xcdsl") == sizes("spice/channel.spice", "xcdslp")
     assert sizes("benches/pres.sp", "xcfb") == sizes("spice/channel.spice", "xcfbp")
+    assert sizes("benches/pres.sp", "xcin") == sizes("spice/channel.spice", "xcinp")
 
 
 def test_lone_rint_chain_has_the_servo_chain_length():

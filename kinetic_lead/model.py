@@ -1,0 +1,182 @@
+"""Behavioural model of the channel: its gain at a tone and its servo corner.
+
+The channel is a chopped, capacitively coupled amplifier. The input chopper
+turns the electrode signal into a square wave on Cin, the main OTA holds its
+inputs at a virtual ground and demodulates inside, and the feedback chopper
+puts the output back on Cfb, across which the pseudo-resistor Rfb sets the
+DC. The servo integrates the filtered output on Rint and Cint and feeds back
+through Cdsl. At a tone of frequency f:
+
+    G0    = Cin / Cfb                           ideal closed-loop gain
+    Rin   = 1 / (2 fch Cin)                     differential input resistance of
+                                                the input chopper charging Cin
+    Ze    = Re || 1 / (j 2 pi f Ce)             one electrode
+    D     = Rin / (Rin + 2 Ze)                  electrode divider
+    L     = T / (1 + T)                         finite loop gain T of the main OTA
+                                                in the channel at f
+    h     = 1 / (2 fch Rfb Cfb)                 half chopper period over the
+                                                feedback time constant
+    P     = tanh(h/2) / (h/2)                   droop of the square wave across
+                                                Cfb || Rfb, averaged by the
+                                                demodulation
+    fs    = (Cdsl / Cfb) / (2 pi Rint Cint)     servo high-pass corner
+    S     = j f / (j f + fs)                    servo high-pass
+    G     = G0 |D L S| P
+
+Rfb enters at the amplitude that the tone puts across it: the pseudo-resistor
+is not linear, so its chord resistance at the peak of half the output tone
+is used (each side's Rfb sees half of outp - outn).
+
+The block runs that give these quantities are the project's own benches at
+the corner: the pres bench (lone Cin, Cfb, Cdsl, Cint and Rint chain, and a
+lone Rfb unit's current at the tone's peak), and the pm_main bench (the main
+OTA's loop gain in the channel, choppers held). The transistor gain run is the
+gain bench itself. The command prints the model's gain and servo corner, the
+transistor gain and their difference.
+
+Not in the model: the spikes at each clock edge and the charge they move
+through Rfb (see the failure note on the gain at the fast corner), the trim
+DAC's effect on gain, and the servo OTA's offset, which sets the output's DC
+level and not its gain.
+"""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+from kinetic_lead import fit, loop, spice
+
+FCH = 4000.0          # chopper frequency, Hz
+FTONE = 100.0         # tone of the gain row, Hz
+AMPLITUDE = 1e-3      # tone amplitude, V
+R_ELECTRODE = 51e3    # each electrode: 51 kOhm || 47 nF
+C_ELECTRODE = 47e-9
+GAIN_WINDOW = (2e-3, 12e-3)
+
+PRES_FIGURES = ["cin", "cfb", "cdsl", "cint", "rint_gohm", "rfb_chord_gohm"]
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def electrode(freq):
+    """Impedance of one electrode at freq."""
+    return 1 / (1 / R_ELECTRODE + 2j * math.pi * freq * C_ELECTRODE)
+
+
+def servo_corner(cdsl, cfb, rint, cint):
+    return (cdsl / cfb) / (2 * math.pi * rint * cint)
+
+
+def droop(rfb, cfb, fch=FCH):
+    h = 1 / (2 * fch * rfb * cfb)
+    return math.tanh(h / 2) / (h / 2)
+
+
+def channel_gain(blocks, freq=FTONE, fch=FCH):
+    """The model's gain at freq, as a ratio, and its terms in dB."""
+    g0 = blocks["cin"] / blocks["cfb"]
+    rin = 1 / (2 * fch * blocks["cin"])
+    divider = rin / (rin + 2 * electrode(freq))
+    loop_gain = blocks["loop_gain"]
+    finite = loop_gain / (1 + loop_gain)
+    fs = servo_corner(blocks["cdsl"], blocks["cfb"], blocks["rint"], blocks["cint"])
+    servo = 1j * freq / (1j * freq + fs)
+    feedback = droop(blocks["rfb"], blocks["cfb"], fch)
+    gain = g0 * abs(divider * finite * servo) * feedback
+    db = lambda ratio: 20 * math.log10(ratio)
+    terms = {"ideal_db": db(g0), "electrode_db": db(abs(divider)),
+             "loop_db": db(abs(finite)), "servo_db": db(abs(servo)), "droop_db": db(feedback)}
+    return gain, terms
+
+
+# block runs ---------------------------------------------------------------
+
+def loop_gain_at(folder, freq):
+    """The main OTA's differential loop gain at freq from the pm_main injections."""
+    f_v, voltage = loop.read_complex(os.path.join(folder, "dm_v.dat"))
+    f_i, current = loop.read_complex(os.path.join(folder, "dm_i.dat"))
+    if len(f_v) != len(f_i) or not np.allclose(f_v, f_i):
+        raise ModelError("pm_main: the two injections were swept over different frequencies")
+    if not f_v[0] <= freq <= f_v[-1]:
+        raise ModelError(f"pm_main: {freq} Hz is outside the sweep")
+    gain = loop.combine(voltage, current)
+    logf = np.log(f_v)
+    real = np.interp(math.log(freq), logf, gain.real)
+    imag = np.interp(math.log(freq), logf, gain.imag)
+    return complex(real, imag)
+
+
+def block_runs(header, netlist, folder, root):
+    """Quantities of the model from the project's benches at the corner."""
+    pres_folder = os.path.join(folder, "pres")
+    log = spice.run(spice.bench_deck(os.path.join(root, "benches/pres.sp"), header, netlist),
+                    "pres", pres_folder, timeout=600, root=root)
+    values = spice.printed(log, PRES_FIGURES, "pres")
+    loop_folder = os.path.join(folder, "pm_main")
+    spice.run(spice.bench_deck(os.path.join(root, "benches/pm_main.sp"), header, netlist),
+              "pm_main", loop_folder, timeout=600, root=root)
+    values["loop_gain"] = loop_gain_at(loop_folder, FTONE)
+    values["rint"] = values.pop("rint_gohm") * 1e9
+    values["rfb"] = values.pop("rfb_chord_gohm") * 1e9
+    for name in ("cin", "cfb", "cdsl", "cint", "rint", "rfb"):
+        if not values[name] > 0:
+            raise ModelError(f"block runs: {name} = {values[name]!r} is not positive")
+    return values
+
+
+def transistor_gain(header, netlist, folder, root):
+    """The gain bench at the corner, fitted as the gain row fits it."""
+    run_folder = os.path.join(folder, "gain")
+    spice.run(spice.bench_deck(os.path.join(root, "benches/gain.sp"), header, netlist),
+              "gain", run_folder, timeout=3600, root=root)
+    gain, mean, _ = fit.settled_gain(os.path.join(run_folder, "gain.dat"), AMPLITUDE, FTONE,
+                                     *GAIN_WINDOW)
+    return gain, mean
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m kinetic_lead.model")
+    parser.add_argument("--blocks-only", action="store_true",
+                        help="the model from its block runs, without the transistor gain run")
+    args = parser.parse_args(argv)
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        with open(os.environ["SIGNOFF_HEADER"]) as handle:
+            header = handle.read()
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except (KeyError, OSError) as error:
+        print(f"model: the sign-off environment is incomplete ({error})", file=sys.stderr)
+        return 2
+    root = os.getcwd()
+    try:
+        blocks = block_runs(header, netlist, folder, root)
+        gain, terms = channel_gain(blocks)
+        model_db = 20 * math.log10(gain)
+        fs = servo_corner(blocks["cdsl"], blocks["cfb"], blocks["rint"], blocks["cint"])
+        for name, value in terms.items():
+            print(f"{name} = {value:.4f}")
+        print(f"loop_gain_100hz = {abs(blocks['loop_gain']):.4g}")
+        print(f"rfb_chord_gohm = {blocks['rfb'] / 1e9:.4g}")
+        print(f"model_gain_db = {model_db:.4f}")
+        print(f"servo_corner_hz = {fs:.4g}")
+        # a first-order servo settles from a step as exp(-2 pi fs t)
+        print(f"servo_settle_1pct_s = {math.log(100) / (2 * math.pi * fs):.4g}")
+        if args.blocks_only:
+            return 0
+        transistor_db, mean = transistor_gain(header, netlist, folder, root)
+    except (ModelError, spice.SimulationError, loop.LoopError, fit.FitError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    print(f"transistor_mean_mv = {mean * 1e3:.3f}")
+    print(f"transistor_gain_db = {transistor_db:.4f}")
+    print(f"gain_error_db = {abs(model_db - transistor_db):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
