@@ -7,9 +7,6 @@ kinetic-lead offset500: one of the bench's two 12 ms runs, at the electrode offs
 .include spice/channel.spice
 .include benches/channel.inc
 .include benches/settled.inc
-* servo preset correction, after benches/preset.inc (the last .param wins); the
-* offset500 command sets it from two short calibration runs
-.param dvservo=0
 
 .save v(outp) v(outn) v(xch.vgp) v(xch.vgn)
 .control

@@ -1,12 +1,15 @@
 * preset of the settled state: chin draws 2 fch cin voff through the
 * electrodes, so the 47 nF caps and the servo start from the divided offset.
-* dvservo is a correction to the servo preset that a bench may find by a
-* short run: the drawn cin/cdsl ratio (3.996 with the capacitors' perimeter)
-* and the choppers' parasitics leave the formula off by about 0.1 %, which
-* puts 30 to 60 mV on the output's mean at the slow corner
-.param dvservo=0
-.param fch=4k cin=20p cdsl=5p relec=51k
+* cin and cdsl are the drawn MIM capacitors at the run's corner: the kit's
+* area term (cap_carea, from its capacitor section) and 40 aF/um of perimeter,
+* on the sizes of spice/channel.spice. With nominal values (20 pF, 5 pF) the
+* electrode preset was 10 % off at the slow and fast corners, and its 2.4 ms
+* relaxation moved the output's mean by tens of millivolts within a run
+.param fch=4k relec=51k
+.param cinside=115.4 cdslside=57.7
+.param cin={cap_carea*cinside*cinside + 40e-18*4*cinside}
+.param cdsl={cap_carea*cdslside*cdslside + 40e-18*4*cdslside}
 .param zin={1/(2*fch*cin)}
 .param ielec={voff/(zin+2*relec)}
 .param voffeff={voff*zin/(zin+2*relec)}
-.param vservo={-(cin/cdsl)*voffeff+dvservo}
+.param vservo={-(cin/cdsl)*voffeff}

@@ -243,3 +243,36 @@ shorter than one period".
 2 to 7 ms is half of one.
 
 *Fix:* the runs are 12 ms again; the row stays pending on its run time.
+
+Mismatch samples stopped at their first time step
+-------------------------------------------------
+
+*Seen:* every mismatch sample of the ripple bench stopped with "timestep too
+small" 3 to 5 ns into its first transient, at the servo OTA's output probe;
+the same deck without mismatch ran.
+
+*Cause:* the transient's operating point holds the settled state by
+``.ic``, and a branch current solved next to a pinned node is exact only to
+a few microamperes (the pins are held by a very large conductance). The
+servo fixture's inductor sat between the pinned servo output and its 1 GOhm
+resistor, so it froze such an error: 0.18 uA in one sample, which 1 GOhm
+turns into 180 V at the first step. Without mismatch the error happened to
+round to zero.
+
+*Fix:* the fixture's 1 GOhm is split into halves at both ends of the
+inductor and its source (``benches/servo_dc.inc``), so neither branch
+current is solved next to a pinned node; the inductor starts at about
+1e-22 A and the sample runs.
+
+Model's feedback run at the slow corner's 0 C
+---------------------------------------------
+
+*Seen:* the model bench at slow stopped in its pres run: "the response
+starts above its corner, no crossing".
+
+*Cause:* at 0 C and the slow process Rfb is about 68 TOhm, so the Cfb and
+Rfb corner is near 0.01 Hz, below the pres bench's sweep, which started at
+0.5 Hz for the row's 70 C.
+
+*Fix:* the pres bench sweeps from 1 mHz; its 70 C figures are unchanged
+(3.6362 Hz at slow).

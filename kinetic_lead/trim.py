@@ -50,20 +50,18 @@ def header_at(text, temp, vdd):
     return re.sub(r"^\.param\s+vdd\s*=.*$", f".param vdd={vdd}", text, flags=re.M)
 
 
-def deck(header, netlist, root, code, stop, data, voff=OFFSET_V, dvservo=0.0):
+def deck(header, netlist, root, code, stop, data):
     """A short transient of the running channel with no tone, writing outp - outn."""
     include = lambda path: f".include {os.path.join(root, path)}"
     return "\n".join([
-        f"channel step, trim {code}, {voff * 1e3:g} mV of electrode offset",
+        f"ripple step, trim {code}",
         header,
         f".include {netlist}",
-        f".param voff={voff} amp=0 ftone=100 trim={code} held=0 acin=0 ramp=0",
+        f".param voff={OFFSET_V} amp=0 ftone=100 trim={code} held=0 acin=0 ramp=0",
         include("benches/servo_dc.inc"),
         include("spice/channel.spice"),
         include("benches/channel.inc"),
         include("benches/settled.inc"),
-        # after benches/preset.inc, whose default it replaces (the last .param wins)
-        f".param dvservo={dvservo:.6g}",
         ".save v(outp) v(outn)",
         ".control",
         "set numdgt=16",

@@ -60,3 +60,17 @@ def test_lone_rint_chain_has_the_servo_chain_length():
     servo = [line for line in devices("spice/servo.spice") if line.startswith("xrp")]
     lone = [line for line in devices("benches/pres.sp") if line.startswith("xri")]
     assert len(lone) == len(servo)
+
+
+def test_preset_capacitor_sides_match_the_netlist():
+    params = {}
+    with open(os.path.join(ROOT, "benches", "preset.inc")) as handle:
+        for line in handle:
+            if line.startswith(".param"):
+                for field in line.split()[1:]:
+                    name, _, value = field.partition("=")
+                    params[name] = value
+    assert sizes("spice/channel.spice", "xcinp") == f"w={params['cinside']}u"
+    assert sizes("spice/channel.spice", "xcinn") == f"w={params['cinside']}u"
+    assert sizes("spice/channel.spice", "xcdslp") == f"w={params['cdslside']}u"
+    assert sizes("spice/channel.spice", "xcdsln") == f"w={params['cdslside']}u"
