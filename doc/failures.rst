@@ -276,3 +276,24 @@ Rfb corner is near 0.01 Hz, below the pres bench's sweep, which started at
 
 *Fix:* the pres bench sweeps from 1 mHz; its 70 C figures are unchanged
 (3.6362 Hz at slow).
+
+Trim search refused every mismatch sample
+-----------------------------------------
+
+*Seen:* with the fixture repaired, the successive-approximation search of
+the ripple bench still gave no figure: it required the two fit windows of
+each run to agree within 10 % and the codes -15 and +15 to bracket the
+untrimmed ripple, and with mismatch neither held (9.57 and 5.67 mV in the
+two windows of one untrimmed run; 10.50 mV untrimmed against 7.04 and
+-1.61 mV at the full codes in another).
+
+*Cause:* with mismatch the output carries spikes of -1.3 to +1.5 V at every
+clock edge, which dominate the fitted 4 kHz amplitude; it is neither steady
+from window to window nor a line in the trim code (``runs/ripple.md``).
+
+*Fix of the bench:* the trim is the zero of the line through codes -15, 0
+and +15 (the mean of each run's two windows), held to the trim range, and
+the judged figure is the larger of the corner run's two windows. The bench
+now prints 3.79 and 5.74 mV for two samples at typical: the row is missed,
+and stays in ``signoff/pending``. The spikes are the design's open problem,
+the same that costs the gain at the fast corner.

@@ -145,8 +145,14 @@ def main(argv=None):
                   " and ".join(f"{value * 1e3:.5f}" for value in windows) + " mV")
         code, how = trim_code({code: float(np.mean(values)) for code, values in searched.items()})
         print(f"search: {how}, code {code:+d}")
-        data = simulate("corner", header, code)
-        trimmed = window_ripples(data[:, 0], data[:, 1])
+        if search_header == header and code in searched:
+            # the corner's conditions are the search's, and this code's deck
+            # has run: ngspice gives the same waveform again
+            print("corner: the search's own run at this code")
+            trimmed = searched[code]
+        else:
+            data = simulate("corner", header, code)
+            trimmed = window_ripples(data[:, 0], data[:, 1])
         print("corner: signed ripple " + " and ".join(f"{value * 1e3:.5f}" for value in trimmed)
               + " mV")
     except (TrimError, fit.FitError, spice.SimulationError) as error:

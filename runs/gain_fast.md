@@ -67,3 +67,15 @@ also stopped on "timestep too small" at the reservoir or the servo probe for
 most time steps tried. The reservoir is therefore not in the product. Best
 figure of the product at fast: 35.69 dB; best figure at fast with a
 reservoir: 39.667 dB.
+
+## Note on attempt 3's two blockers
+
+Two faults of the benches, found and repaired after attempt 3, may have
+caused both of its blockers: the servo fixture froze a branch-current
+error of the pinned operating point into its inductor (the "timestep too
+small" at the servo probe; `doc/failures.rst`, mismatch samples), and the
+settled-state preset used a nominal 20 pF for Cin, 10 % off at the slow
+corner, whose 2.4 ms electrode relaxation moved the output's mean by tens
+of millivolts within a run (the -64.7 mV at slow). The reservoir was not run
+again: the row has had its three attempts and stays pending until the rest
+of the specification is built.

@@ -1,4 +1,31 @@
-# Ripple bench, untrimmed channel at typical
+# Ripple bench
+
+## Mismatch samples at typical, three-point trim
+
+Run: `signoff sim signoff/channel.toml ripple --corner typical --samples 2
+-j 2` on the tree of commit 6354102 (servo fixture split, three-point line
+trim). The two samples' corner runs at code +15 and -15 read
+`benches/preset.inc` after its change of commit 93fcb3c (the settled state
+from the drawn capacitors), while their search runs read the earlier preset;
+sample 1's corner run came out equal to its search run at the same code,
+sample 2's did not (see below). Signed ripple at the input, in the bench's
+two windows (0.5 to 1.0 and 1.0 to 1.5 ms), mV:
+
+| sample | code 0 | code -15 | code +15 | code | corner run | ripple_mv |
+|---|---|---|---|---|---|---|
+| 1 | 10.632, 10.496 | 6.641, 7.043 | 3.598, 3.792 | +15 (line's zero at 67.0) | 3.598, 3.792 | 3.792 |
+| 2 | 9.571, 5.666 | -0.353, -2.873 | -0.351, -0.449 | -15 (line's zero at -46.2) | 3.012, -5.737 | 5.737 |
+
+Both samples miss the row's 1 mV by four to six times. With mismatch,
+outp - outn carries spikes of -1.3 to +1.5 V at every clock edge (300 mV of
+electrode offset), and the fitted 4 kHz amplitude is dominated by them: it
+is not a line in the trim code (sample 1's untrimmed point lies outside the
+range of the full codes), it changes by several millivolts from one 0.5 ms
+window to the next, and in sample 2 a 0.5 mV change of the servo preset
+(the change of commit 93fcb3c) moved the ripple at code -15 from -0.35 and
+-2.87 mV to 3.01 and -5.74 mV.
+
+## Untrimmed channel at typical, no mismatch
 
 Run: the trim search's own deck (`kinetic_lead.trim.deck`, trim code 0,
 300 mV of electrode offset, clock running) stretched to 4 ms, with the
@@ -6,9 +33,7 @@ typical corner's model sections as `signoff sim` writes them, run by hand
 with ngspice on the netlists of commit ec2e71f (Cint 80 pF a side). It took
 8.3 minutes alone on the machine. Fits with `kinetic_lead.fit.fit_ripple` on
 consecutive 0.5 ms windows of outp - outn; the mean is weighted by the time
-each point stands for, as `kinetic_lead.fit.settled_mean` weights it (a plain
-mean of the points reads 60 to 67 mV, because the steps crowd around the
-clock edges, where the output spikes):
+each point stands for, as `kinetic_lead.fit.settled_mean` weights it:
 
 | window (ms) | signed ripple at the output (mV) | input-referred (mV) | time-weighted mean of outp - outn (mV) |
 |---|---|---|---|
@@ -20,22 +45,4 @@ clock edges, where the output spikes):
 | 3.0 to 3.5 | 11.993 | 0.1199 | 9.5 |
 | 3.5 to 4.0 | 12.547 | 0.1255 | 8.6 |
 
-The search's two windows (0.5 to 1.5 ms) agree within its 10 % and the mean
-over them, 16.1 mV, is inside the 50 mV settled bound, so on this netlist
-the untrimmed run passes the search's checks with 0.0984 mV at the input.
-The ripple still grows by about 5 % a millisecond over the 4 ms.
-
-## The search at typical, no mismatch
-
-Run: `signoff sim signoff/channel.toml ripple --corner typical --samples 0`
-on commit 24529db (Cint 110 pF). The untrimmed run passes its checks; the
-next one, at a full code, does not settle within the search's windows:
-
-    search code +0: signed ripple 0.09457 mV
-    trim: ripple not steady: 7.0118 and 9.3688 mV in consecutive windows
-
-At a full trim code the chopped offset is about 3.75 mV at the OTA input,
-and its ripple has not settled by 0.5 to 1.5 ms. Later windows would need
-transients of several milliseconds for each of the search's seven or so
-codes, which at about 2 minutes a millisecond alone (twice that under CI
-load) does not fit the bench's bound.
+Without mismatch the untrimmed ripple is about a tenth of the row's limit.
