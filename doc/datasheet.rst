@@ -60,3 +60,57 @@ Curves
 
 Both figures are drawn by ``python3 -m kinetic_lead.plots`` from the files
 that the gain and pm_main benches wrote in the run named in their titles.
+
+Behavioural model
+-----------------
+
+``kinetic_lead/model.py`` models the gain at a tone as the product of the
+ideal ratio Cin/Cfb, the electrode divider (the input chopper's
+differential input resistance 1/(2 fch Cin) against two electrodes of
+51 kOhm in parallel with 47 nF), the finite loop gain T/(1 + T) of the main
+OTA in the channel, the servo's first-order high-pass at
+fs = (Cdsl/Cfb)/(2 pi Rint Cint), and the droop of the chopped square wave
+across Cfb and Rfb, tanh(h/2)/(h/2) with h = 1/(2 fch Rfb Cfb), where Rfb
+is the pseudo-resistor's chord resistance at the tone's peak (50 mV a
+side). Its quantities come from block runs at the corner: the pres bench
+(lone capacitors, Rint chain and Rfb units) and the pm_main bench (loop
+gain at 100 Hz). The model bench compares it with a 12 ms transistor gain
+run, the gain bench's own deck. It leaves out the spikes at the clock edges,
+the trim DAC's effect on gain and the servo OTA's offset.
+
+.. list-table:: Model bench runs (``signoff sim signoff/channel.toml model``)
+   :header-rows: 1
+
+   * - Corner
+     - Model gain
+     - Transistor gain
+     - Difference (at most 0.2 dB)
+     - Servo corner
+     - Servo settling to 1 %
+   * - typical (27 C)
+     - 39.945 dB
+     - 39.818 dB
+     - 0.127 dB
+     - 0.0114 Hz
+     - 64 s
+   * - slow (0 C)
+     - 39.947 dB
+     - 39.892 dB
+     - 0.055 dB
+     - 0.00013 Hz
+     - 5700 s
+   * - fast (70 C)
+     - 39.947 dB
+     - 34.215 dB
+     - 5.73 dB, missed
+     - 1.44 Hz
+     - 0.51 s
+
+The typical row is from the tree before commit 93fcb3c (nominal
+capacitors in the settled-state preset), the slow and fast rows from
+commit 93fcb3c; ``runs/model.md`` lists the terms. The servo's corner falls
+by four decades from the fast corner to the slow one with the
+pseudo-resistors' leakage, so after power-up at 0 C on the slow process the
+output takes about an hour and a half to settle to 1 % of an electrode
+offset step; at the fast corner the corner is above the stretch row's
+0.5 Hz.

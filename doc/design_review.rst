@@ -65,7 +65,7 @@ The channel plan was reviewed before design work by reading the specification an
    * - 11
      - Gain bench, typical, trim code of 6 LSB or more. With only the servo output preset, the held-chopper operating point leaves the main OTA's offset on the servo's summing nodes through Rint; at release the servo output steps by it and the main output moves by about 25 times the offset for the whole run, past the fit's 50 mV check.
      - serious
-     - The servo's DC fixture (1 TH and a noiseless 1 GOhm in series with a DC source across each Cint) stays in every settled transient; ``benches/settled.inc`` presets the electrodes and pins the capacitor-only nodes for the operating point.
+     - The servo's DC fixture (1 TH and a noiseless 1 GOhm in series with a DC source across each Cint) stays in every settled transient; ``benches/settled.inc`` presets the electrodes and pins the capacitor-only nodes for the operating point. The 1 GOhm is split in halves at both ends of the inductor and source, so that the inductor does not freeze a branch-current error of the pinned operating point (the mismatch samples' first step failed on it; ``doc/failures.rst``), and the preset takes the drawn capacitors at the run's corner.
      - ``benches/servo_dc.inc`` in the gain, offset500, idd and ripple benches; ``tests/test_bench_copies.py``; the gain bench at typical with trim code +15 keeps the mean of outp - outn at 4.81 mV (``runs/gain_trim15.md``).
    * - 12
      - Noise row. With the servo unchopped, most of the noise power (servo OTA 1/f noise, Rint) lies at baseband, which the 3 to 5 kHz floor with held choppers cannot see.

@@ -2,7 +2,7 @@
 
 kinetic-lead is a biopotential channel for ECG and EEG patch chips on IHP SG13G2. It is a fully differential, chopper-stabilised, capacitively coupled instrumentation amplifier with 40 dB of gain (Cin/Cfb = 20 pF/200 fF), built from 3.3 V devices. A DC servo, an integrator on Rint and Cint that feeds back through Cdsl, cancels up to 500 mV of electrode offset; a 5-bit trim DAC nulls the chopped offset of the main OTA; a 500 Hz RC filter follows the output.
 
-The channel is not signed off. Every block exists as a transistor netlist and the whole channel, clock, choppers, servo, trim DAC and filter included, gives 39.82 dB at the typical corner. The noise, phase-margin, feedback-corner, supply-current and start-up rows are met at every corner where they apply; the gain at the fast corner falls short, the ripple search and the 500 mV offset run do not give a figure yet, and the model and layouts are not built. Open items are listed in `signoff/pending`, which CI prints; design failures met on the way are in `doc/failures.rst`.
+The channel is not signed off. Every block exists as a transistor netlist and the whole channel, clock, choppers, servo, trim DAC and filter included, gives 39.82 dB at the typical corner. The noise, phase-margin, feedback-corner, supply-current, start-up and 500 mV offset rows are met at every corner where they apply, and the behavioural model agrees with the transistors within 0.2 dB at typical and slow. The gain at the fast corner falls short, with the model's agreement there, and the ripple with mismatch is four to six times its limit: both come from spikes at the clock edges with electrode offset. The layouts are not drawn. Open items are listed in `signoff/pending`, which CI prints; design failures met on the way are in `doc/failures.rst`.
 
 ## Block diagram
 
@@ -33,6 +33,10 @@ Only a `signoff run` whose last line is SIGNOFF PASS signs the channel off. The 
 | Rint and the servo corner it gives, 70 C | 150.5 / 702.5 / 27.9 GOhm; 0.240 / 0.047 / 1.44 Hz (typical / slow / fast) | the same pres runs |
 | Supply current, 3.3 V, 27 C (supply_current, limit 100 uA) | 61.82 uA with the clock running | CI run of commit de7c436 (`runs/ci.md`) |
 | Output CM error 500 us after power-up (startup, limit 50 mV) | 29.53 mV at the worst corner (slow); 23.34 typical, 17.69 fast | CI run of commit de7c436 (`runs/ci.md`) |
+| Gain change at 500 mV of electrode offset against none, slow (offset_500mv, at most 0.5 dB) | 0.0713 dB (39.912 and 39.840 dB; mean at 500 mV 48.6 mV) | `signoff sim signoff/channel.toml offset500 --corner slow`, commit 93fcb3c (`runs/offset500.md`) |
+| Model against transistors, gain at 100 Hz (model_gain, at most 0.2 dB) | typical 0.127, slow 0.055 dB; fast 5.73 dB, unmet | `signoff sim signoff/channel.toml model`, each corner; typical before commit 93fcb3c, slow and fast on it (`runs/model.md`) |
+| Servo corner from the model (servo_corner, stretch, at most 0.5 Hz) | typical 0.0114, slow 0.00013, fast 1.44 Hz | the same model runs |
+| Ripple after trim, input-referred, mismatch (ripple, at most 1 mV) | 3.79 and 5.74 mV for two samples at typical, unmet | `signoff sim signoff/channel.toml ripple --corner typical --samples 2`, commit 6354102 (`runs/ripple.md`) |
 | Main OTA: current, loop margin DM / CM | 47.2 uA; 89.5 deg at 30 kHz / 62.2 deg | `benches/blocks/ota_ac.sp`, typical, commit 73af3da |
 | Main OTA input noise near 4 kHz | 26.6 nV/rtHz | `benches/blocks/ota_ac.sp`, typical, commit 73af3da |
 | Servo OTA: current, loop margin DM / CM, gain | 8.8 uA; 63.1 / 79.7 deg; 151 dB | `benches/blocks/ota_servo_ac.sp`, typical, commit a1b1783 |
@@ -42,7 +46,7 @@ Only a `signoff run` whose last line is SIGNOFF PASS signs the channel off. The 
 | Trim DAC LSB | 27.5 nA, 0.251 mV against a 200u/2u pair at 6 uA | `benches/blocks/trimdac_codes.sp`, typical, commit a1b1783 |
 | Clock non-overlap | 20.4 / 20.5 ns (19.3 to 21.5 over corners) | `benches/blocks/clkgen_tran.sp`, commit a1b1783 |
 
-The final CI run's wall time and simulation time are in `runs/ci.md`, and the datasheet's curves in `doc/datasheet.rst`. A planted fault, `tests/faults/cmfb_swapped.patch` (the main OTA's CMFB gates swapped), must fail the start-up row; `signoff run` applies it to a copy.
+The final CI run's wall time and simulation time are in `runs/ci.md`, and the datasheet's curves in `doc/datasheet.rst`. A planted fault, `tests/faults/cmfb_swapped.patch` (the main OTA's CMFB gates swapped), must fail the start-up row; `signoff run` applies it to a copy. A second, `tests/faults/pres_thin_oxide.patch` (the pseudo-resistor drawn with thin-oxide devices), must move the model's servo corner past its row; `tests/test_fault_model.py` applies it to a copy and runs the model's block runs at typical (0.0114 Hz for the product, 0.53 Hz with the fault).
 
 ## Tools
 
