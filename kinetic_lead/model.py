@@ -145,12 +145,9 @@ def main(argv=None):
                         help="the model from its block runs, without the transistor gain run")
     args = parser.parse_args(argv)
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        with open(os.environ["SIGNOFF_HEADER"]) as handle:
-            header = handle.read()
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except (KeyError, OSError) as error:
-        print(f"model: the sign-off environment is incomplete ({error})", file=sys.stderr)
+        folder, header, netlist = spice.command_env()
+    except spice.SimulationError as error:
+        print(f"model: {error}", file=sys.stderr)
         return 2
     root = os.getcwd()
     try:

@@ -23,12 +23,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kinetic_lead.offset500")
     parser.parse_args(argv)
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        with open(os.environ["SIGNOFF_HEADER"]) as handle:
-            header = handle.read()
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except (KeyError, OSError) as error:
-        print(f"offset500: the sign-off environment is incomplete ({error})", file=sys.stderr)
+        folder, header, netlist = spice.command_env()
+    except spice.SimulationError as error:
+        print(f"offset500: {error}", file=sys.stderr)
         return 2
     root = os.getcwd()
     deck = os.path.join(root, "benches/offset500.sp")

@@ -81,3 +81,18 @@ def printed(log, names, source):
         except ValueError:
             raise SimulationError(f"{source}: {name} = {found[0]!r} is not a number")
     return values
+
+
+def command_env():
+    """The run folder, corner header text and netlist path that signoff gives a command.
+
+    Raises SimulationError naming what is missing.
+    """
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        with open(os.environ["SIGNOFF_HEADER"]) as handle:
+            header = handle.read()
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except (KeyError, OSError) as error:
+        raise SimulationError(f"the sign-off environment is incomplete ({error})")
+    return folder, header, netlist

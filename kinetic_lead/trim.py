@@ -115,13 +115,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kinetic_lead.trim")
     parser.parse_args(argv)
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        with open(os.environ["SIGNOFF_HEADER"]) as handle:
-            header = handle.read()
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        temp, vdd = os.environ["SIGNOFF_TEMP"], os.environ["SIGNOFF_VDD"]
-    except (KeyError, OSError) as error:
-        print(f"trim: the sign-off environment is incomplete ({error})", file=sys.stderr)
+        folder, header, netlist = spice.command_env()
+    except spice.SimulationError as error:
+        print(f"trim: {error}", file=sys.stderr)
         return 2
     root = os.getcwd()
     stop = WINDOWS[-1][1]
