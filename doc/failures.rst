@@ -297,3 +297,26 @@ the judged figure is the larger of the corner run's two windows. The bench
 now prints 3.79 and 5.74 mV for two samples at typical: the row is missed,
 and stays in ``signoff/pending``. The spikes are the design's open problem,
 the same that costs the gain at the fast corner.
+
+Output mean off at the slow corner with 500 mV of electrode offset
+------------------------------------------------------------------
+
+*Seen:* the offset500 bench at slow: the fit refused the 500 mV run, its
+mean of outp - outn over 2 to 12 ms being -62.8 mV against the 50 mV
+settled bound, while a 1.5 ms run of the same channel with no tone had a
+mean of +0.55 mV over 0.5 to 1.5 ms.
+
+*Cause:* the settled-state preset (``benches/preset.inc``) used nominal
+values of 20 pF for Cin and 5 pF for Cdsl. At the slow corner's capacitor
+section Cin is 22 pF, so the input chopper's resistance and with it the
+electrode current were 10 % off; the 47 nF electrodes relax with 2.4 ms
+through 51 kOhm, and the output's mean followed them within the run.
+Two short runs that set a correction of the servo preset alone found
+nothing to correct (0.02 mV), since the error grows after them.
+
+*Fix:* the preset takes Cin and Cdsl from the drawn sizes with the kit's
+area term of the run's corner and the perimeter term. The 500 mV run at
+slow then has a mean of +48.6 mV, inside the bound by 1.4 mV, and the row
+is met (0.0713 dB, ``runs/offset500.md``). The gain run at slow went from a
+mean of -33.3 to +33.5 mV, so part of the preset's error is still there and
+was not traced; at fast the gain fell from 35.22 to 34.215 dB.
