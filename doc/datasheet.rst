@@ -78,7 +78,7 @@ gain at 100 Hz). The model bench compares it with a 12 ms transistor gain
 run, the gain bench's own deck. It leaves out the spikes at the clock edges,
 the trim DAC's effect on gain and the servo OTA's offset.
 
-.. list-table:: Model bench runs (``signoff sim signoff/channel.toml model``)
+.. list-table:: Model bench in the CI run of commit f9660a9
    :header-rows: 1
 
    * - Corner
@@ -89,8 +89,8 @@ the trim DAC's effect on gain and the servo OTA's offset.
      - Servo settling to 1 %
    * - typical (27 C)
      - 39.945 dB
-     - 39.818 dB
-     - 0.127 dB
+     - 39.675 dB
+     - 0.270 dB, missed
      - 0.0114 Hz
      - 64 s
    * - slow (0 C)
@@ -106,9 +106,9 @@ the trim DAC's effect on gain and the servo OTA's offset.
      - 1.44 Hz
      - 0.51 s
 
-The typical row is from the tree before commit 93fcb3c (nominal
-capacitors in the settled-state preset), the slow and fast rows from
-commit 93fcb3c; ``runs/model.md`` lists the terms. The servo's corner falls
+A run before commit 93fcb3c, whose settled-state preset used nominal
+capacitors, gave 39.818 dB on transistors at typical and 0.127 dB of
+difference; ``runs/model.md`` lists the terms. The servo's corner falls
 by four decades from the fast corner to the slow one with the
 pseudo-resistors' leakage, so after power-up at 0 C on the slow process the
 output takes about an hour and a half to settle to 1 % of an electrode

@@ -294,8 +294,10 @@ from window to window nor a line in the trim code (``runs/ripple.md``).
 *Fix of the bench:* the trim is the zero of the line through codes -15, 0
 and +15 (the mean of each run's two windows), held to the trim range, and
 the judged figure is the larger of the corner run's two windows. The bench
-now prints 3.79 and 5.74 mV for two samples at typical: the row is missed,
-and stays in ``signoff/pending``. The spikes are the design's open problem,
+then printed 3.79 and 5.74 mV for two samples at typical, and in the CI run
+of commit f9660a9 0.16 to 7.94 mV over the corners, with five of the
+eighteen samples refused by the untrimmed run's settled-mean bound
+(``runs/ci.md``): the row is missed, and stays in ``signoff/pending``. The spikes are the design's open problem,
 the same that costs the gain at the fast corner.
 
 Output mean off at the slow corner with 500 mV of electrode offset
@@ -319,4 +321,11 @@ area term of the run's corner and the perimeter term. The 500 mV run at
 slow then has a mean of +48.6 mV, inside the bound by 1.4 mV, and the row
 is met (0.0713 dB, ``runs/offset500.md``). The gain run at slow went from a
 mean of -33.3 to +33.5 mV, so part of the preset's error is still there and
-was not traced; at fast the gain fell from 35.22 to 34.215 dB.
+was not traced; at fast the gain fell from 35.22 to 34.215 dB. At typical,
+where the kit's area term is nominal, the drawn ratio Cin/Cdsl (3.9963
+against the nominal 4) moved the servo preset by 0.09 % and the output's
+mean from 6.1 to 32.7 mV, and the gain from 39.82 to 39.67 dB (CI run of
+commit f9660a9): the nominal ratio matched the channel better there, by an
+effect that was not traced. The gain's dependence on the output's DC (0.15
+dB for 27 mV) is the same nonlinearity of Rfb under the clock-edge spikes
+that costs the gain at the fast corner.

@@ -2,7 +2,7 @@
 
 kinetic-lead is a biopotential channel for ECG and EEG patch chips on IHP SG13G2. It is a fully differential, chopper-stabilised, capacitively coupled instrumentation amplifier with 40 dB of gain (Cin/Cfb = 20 pF/200 fF), built from 3.3 V devices. A DC servo, an integrator on Rint and Cint that feeds back through Cdsl, cancels up to 500 mV of electrode offset; a 5-bit trim DAC nulls the chopped offset of the main OTA; a 500 Hz RC filter follows the output.
 
-The channel is not signed off. Every block exists as a transistor netlist and the whole channel, clock, choppers, servo, trim DAC and filter included, gives 39.82 dB at the typical corner. The noise, phase-margin, feedback-corner, supply-current, start-up and 500 mV offset rows are met at every corner where they apply, and the behavioural model agrees with the transistors within 0.2 dB at typical and slow. The gain at the fast corner falls short, with the model's agreement there, and the ripple with mismatch is four to six times its limit: both come from spikes at the clock edges with electrode offset. The layouts are not drawn. Open items are listed in `signoff/pending`, which CI prints; design failures met on the way are in `doc/failures.rst`.
+The channel is not signed off. Every block exists as a transistor netlist and the whole channel, clock, choppers, servo, trim DAC and filter included, gives 39.67 dB at the typical corner. The noise, phase-margin, feedback-corner, supply-current, start-up and 500 mV offset rows are met at every corner where they apply, and the behavioural model agrees with the transistors within 0.2 dB at slow (0.27 dB at typical). The gain at the fast corner falls short, with the model's agreement there, and the ripple with mismatch is up to eight times its limit: both come from spikes at the clock edges with electrode offset. The layouts are not drawn. Open items are listed in `signoff/pending`, which CI prints; design failures met on the way are in `doc/failures.rst`.
 
 ## Block diagram
 
@@ -23,20 +23,20 @@ Only a `signoff run` whose last line is SIGNOFF PASS signs the channel off. The 
 
 | Figure | Value | Run |
 |---|---|---|
-| Gain, 1 mV at 100 Hz on 300 mV offset (function_typical) | 39.82 dB, mean of outp - outn 6.11 mV | CI run of commit de7c436 (`runs/ci.md`) |
-| Gain at slow and fast (gain row, 39.5 to 40.5 dB) | slow 40.14 dB (mean -33.3 mV); fast 35.22 dB (mean -20.5 mV), unmet; see `runs/gain_fast.md` | CI run of commit de7c436 |
-| Gain at typical with trim code +15 | 40.16 dB, mean 4.81 mV | the gain bench with `trim=15`, typical, commit 46058cd; see `runs/` |
-| Noise 0.5 to 100 Hz, input-referred estimate (noise, limit 1 uVrms) | typical 0.592, slow 0.549, fast 0.927 uVrms; white floor 0.388 / 0.363 / 0.438, servo baseband 0.447 / 0.412 / 0.817 | `signoff sim signoff/channel.toml noise --corner typical` (and slow, fast), commit f73e006, and the same in the CI run of commit de7c436; `runs/noise.md` |
-| Main OTA phase margin in the channel, DM / CM (pm_main, at least 55 deg) | typical 89.90 / 62.63, slow 89.95 / 64.11, fast 89.65 / 60.95 deg | `signoff sim signoff/channel.toml pm_main`, each corner, commit ea3a2b0, and the same in the CI run of commit de7c436 |
-| Servo OTA phase margin in the channel, DM / CM (pm_servo, at least 55 deg) | typical 80.00 / 79.79, slow 79.24 / 82.57, fast 81.17 / 75.25 deg | `signoff sim signoff/channel.toml pm_servo`, each corner, commit f73e006, and the same in the CI run of commit de7c436 |
-| Cfb and Rfb high-pass corner, choppers held, 70 C (feedback_corner, at most 400 Hz) | typical 20.67, slow 3.64, fast 126.48 Hz | `signoff sim signoff/channel.toml pres`, each corner, commit f73e006, and the same in the CI run of commit de7c436 |
-| Rint and the servo corner it gives, 70 C | 150.5 / 702.5 / 27.9 GOhm; 0.240 / 0.047 / 1.44 Hz (typical / slow / fast) | the same pres runs |
-| Supply current, 3.3 V, 27 C (supply_current, limit 100 uA) | 61.82 uA with the clock running | CI run of commit de7c436 (`runs/ci.md`) |
-| Output CM error 500 us after power-up (startup, limit 50 mV) | 29.53 mV at the worst corner (slow); 23.34 typical, 17.69 fast | CI run of commit de7c436 (`runs/ci.md`) |
-| Gain change at 500 mV of electrode offset against none, slow (offset_500mv, at most 0.5 dB) | 0.0713 dB (39.912 and 39.840 dB; mean at 500 mV 48.6 mV) | `signoff sim signoff/channel.toml offset500 --corner slow`, commit 93fcb3c (`runs/offset500.md`) |
-| Model against transistors, gain at 100 Hz (model_gain, at most 0.2 dB) | typical 0.127, slow 0.055 dB; fast 5.73 dB, unmet | `signoff sim signoff/channel.toml model`, each corner; typical before commit 93fcb3c, slow and fast on it (`runs/model.md`) |
-| Servo corner from the model (servo_corner, stretch, at most 0.5 Hz) | typical 0.0114, slow 0.00013, fast 1.44 Hz | the same model runs |
-| Ripple after trim, input-referred, mismatch (ripple, at most 1 mV) | 3.79 and 5.74 mV for two samples at typical, unmet | `signoff sim signoff/channel.toml ripple --corner typical --samples 2`, commit 6354102 (`runs/ripple.md`) |
+| Gain, 1 mV at 100 Hz on 300 mV offset (function_typical) | 39.67 dB, mean of outp - outn 32.7 mV | CI run of commit f9660a9 (`runs/ci.md`) |
+| Gain at slow and fast (gain row, 39.5 to 40.5 dB) | slow 39.89 dB (mean 33.5 mV); fast 34.22 dB (mean -25.4 mV), unmet; see `runs/gain_fast.md` | CI run of commit f9660a9 (`runs/ci.md`) |
+| Gain at typical with trim code +15 | 40.16 dB, mean 4.81 mV | the gain bench with `trim=15`, typical, commit 46058cd, before the preset of commit 93fcb3c; see `runs/` |
+| Gain change at 500 mV of electrode offset against none, slow (offset_500mv, at most 0.5 dB) | 0.0713 dB (39.912 and 39.840 dB; mean at 500 mV 48.6 mV) | CI run of commit f9660a9 (`runs/ci.md`); `runs/offset500.md` |
+| Noise 0.5 to 100 Hz, input-referred estimate (noise, limit 1 uVrms) | typical 0.592, slow 0.549, fast 0.928 uVrms; white floor 0.388 / 0.363 / 0.438, servo baseband 0.447 / 0.412 / 0.818 | CI run of commit f9660a9 (`runs/ci.md`); `runs/noise.md` |
+| Main OTA phase margin in the channel, DM / CM (pm_main, at least 55 deg) | typical 89.90 / 62.63, slow 89.95 / 64.11, fast 89.65 / 60.95 deg | CI run of commit f9660a9 (`runs/ci.md`) |
+| Servo OTA phase margin in the channel, DM / CM (pm_servo, at least 55 deg) | typical 80.00 / 79.79, slow 79.24 / 82.57, fast 81.17 / 75.25 deg | CI run of commit f9660a9 (`runs/ci.md`) |
+| Cfb and Rfb high-pass corner, choppers held, 70 C (feedback_corner, at most 400 Hz) | typical 20.67, slow 3.64, fast 126.47 Hz | CI run of commit f9660a9 (`runs/ci.md`) |
+| Rint and the servo corner it gives, 70 C | 150.5 / 702.5 / 27.9 GOhm; 0.240 / 0.047 / 1.44 Hz (typical / slow / fast) | the same run's pres bench |
+| Supply current, 3.3 V, 27 C (supply_current, limit 100 uA) | 61.82 uA with the clock running | CI run of commit f9660a9 (`runs/ci.md`) |
+| Output CM error 500 us after power-up (startup, limit 50 mV) | 29.53 mV at the worst corner (slow); 23.34 typical, 17.69 fast | CI run of commit f9660a9 (`runs/ci.md`) |
+| Model against transistors, gain at 100 Hz (model_gain, at most 0.2 dB) | slow 0.055 dB; typical 0.270 dB and fast 5.73 dB, unmet (model 39.945 / 39.947 / 39.947 dB) | CI run of commit f9660a9 (`runs/ci.md`); `runs/model.md` |
+| Servo corner from the model at the corner's temperature (servo_corner, stretch, at most 0.5 Hz) | typical 0.0114, slow 0.00013, fast 1.44 Hz | CI run of commit f9660a9 (`runs/ci.md`) |
+| Ripple after trim, input-referred, six mismatch samples a corner (ripple, at most 1 mV) | typical 0.48 to 5.03 mV, slow 1.55 to 7.94, fast 0.16 to 6.92, unmet; two samples at typical and three at slow refused as unsettled | CI run of commit f9660a9 (`runs/ci.md`); the table by sample is in `runs/ci.md` |
 | Main OTA: current, loop margin DM / CM | 47.2 uA; 89.5 deg at 30 kHz / 62.2 deg | `benches/blocks/ota_ac.sp`, typical, commit 73af3da |
 | Main OTA input noise near 4 kHz | 26.6 nV/rtHz | `benches/blocks/ota_ac.sp`, typical, commit 73af3da |
 | Servo OTA: current, loop margin DM / CM, gain | 8.8 uA; 63.1 / 79.7 deg; 151 dB | `benches/blocks/ota_servo_ac.sp`, typical, commit a1b1783 |

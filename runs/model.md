@@ -30,3 +30,10 @@ transistor gain is 5.7 dB under the model: the clock-edge spikes
 With the preset of commit 93fcb3c the transistor gain at fast fell from
 35.22 dB (CI run of de7c436) to 34.215 dB and at slow from 40.14 to
 39.892 dB; the output's mean at slow went from -33.3 to +33.5 mV.
+
+## In the CI run of commit f9660a9
+
+The CI run (`runs/ci.md`) gave the same slow and fast rows. At typical,
+with the preset of commit 93fcb3c, the transistor gain was 39.6749 dB with
+a mean of 32.700 mV, so gain_error_db was 0.2698 dB, over the row's
+0.2 dB; the model's terms were those above.

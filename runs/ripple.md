@@ -1,5 +1,8 @@
 # Ripple bench
 
+The six samples a corner of the CI run of commit f9660a9 are in
+`runs/ci.md`; the runs below came before it.
+
 ## Mismatch samples at typical, three-point trim
 
 Run: `signoff sim signoff/channel.toml ripple --corner typical --samples 2
