@@ -10,6 +10,13 @@ import numpy as np
 SETTLED_MEAN_V = 0.05
 MIN_POINTS_PER_PERIOD = 20
 
+# the channel's chopper clock, and the tone and fit window of the gain
+# bench's 12 ms run (benches/gain.sp, offset500.sp; tied to them by a test)
+FCH = 4000.0
+TONE_AMPLITUDE = 1e-3
+TONE_FREQ = 100.0
+TONE_WINDOW = (2e-3, 12e-3)
+
 
 class FitError(ValueError):
     pass
@@ -132,10 +139,10 @@ def _seconds(text):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kinetic_lead.fit")
     parser.add_argument("bench", choices=["gain"])
-    parser.add_argument("--amplitude", type=_seconds, default=1e-3)
-    parser.add_argument("--freq", type=float, default=100.0)
-    parser.add_argument("--start", type=_seconds, default=2e-3)
-    parser.add_argument("--stop", type=_seconds, default=12e-3)
+    parser.add_argument("--amplitude", type=_seconds, default=TONE_AMPLITUDE)
+    parser.add_argument("--freq", type=float, default=TONE_FREQ)
+    parser.add_argument("--start", type=_seconds, default=TONE_WINDOW[0])
+    parser.add_argument("--stop", type=_seconds, default=TONE_WINDOW[1])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
 

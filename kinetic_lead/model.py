@@ -49,12 +49,10 @@ import numpy as np
 
 from kinetic_lead import fit, loop, spice
 
-FCH = 4000.0          # chopper frequency, Hz
-FTONE = 100.0         # tone of the gain row, Hz
-AMPLITUDE = 1e-3      # tone amplitude, V
-R_ELECTRODE = 51e3    # each electrode: 51 kOhm || 47 nF
+FCH = fit.FCH
+FTONE = fit.TONE_FREQ
+R_ELECTRODE = 51e3    # each electrode of benches/channel.inc: 51 kOhm || 47 nF
 C_ELECTRODE = 47e-9
-GAIN_WINDOW = (2e-3, 12e-3)
 
 PRES_FIGURES = ["cin", "cfb", "cdsl", "cint", "rint_gohm", "rfb_chord_gohm"]
 
@@ -134,8 +132,8 @@ def transistor_gain(header, netlist, folder, root):
     run_folder = os.path.join(folder, "gain")
     spice.run(spice.bench_deck(os.path.join(root, "benches/gain.sp"), header, netlist),
               "gain", run_folder, timeout=3600, root=root)
-    gain, mean, _ = fit.settled_gain(os.path.join(run_folder, "gain.dat"), AMPLITUDE, FTONE,
-                                     *GAIN_WINDOW)
+    gain, mean, _ = fit.settled_gain(os.path.join(run_folder, "gain.dat"), fit.TONE_AMPLITUDE,
+                                     FTONE, *fit.TONE_WINDOW)
     return gain, mean
 
 

@@ -14,9 +14,6 @@ import sys
 from kinetic_lead import fit, spice
 
 OFFSETS = {"zero": 0.0, "full": 0.5}
-AMPLITUDE = 1e-3
-FTONE = 100.0
-WINDOW = (2e-3, 12e-3)
 
 
 def main(argv=None):
@@ -40,7 +37,8 @@ def main(argv=None):
         results = {}
         for name in OFFSETS:
             path = os.path.join(folder, name, "offset.dat")
-            results[name] = fit.settled_gain(path, AMPLITUDE, FTONE, *WINDOW)
+            results[name] = fit.settled_gain(path, fit.TONE_AMPLITUDE, fit.TONE_FREQ,
+                                             *fit.TONE_WINDOW)
         excursion = spice.printed(logs["full"], ["vg_excursion_mv"], "full")["vg_excursion_mv"]
     except (spice.SimulationError, fit.FitError) as error:
         print(f"offset500: {error}", file=sys.stderr)

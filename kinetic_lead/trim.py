@@ -28,7 +28,7 @@ import numpy as np
 
 from kinetic_lead import fit, spice
 
-FCH = 4000.0
+FCH = fit.FCH
 GAIN = 100.0
 FULL_CODE = 15
 SEARCH_CODES = (0, -FULL_CODE, FULL_CODE)
