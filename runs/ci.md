@@ -49,3 +49,12 @@ the settled bound of 50 mV, so that no ripple was fitted:
 The residual_offset stretch row has no figure (the ripple bench does not
 print residual_uv). The planted CMFB fault failed the start-up row as
 required.
+
+## Again on commit 71dfc36
+
+`.ci/run` on a clean clone of commit 71dfc36 (the review's mend: the gain
+run's tone, window and clock stated once, with a test), same machine, same
+day: SIGNOFF OPEN, exit status 0, 3668 s wall (61.2 min), 387.6 CPU-minutes
+(user), 54 tests passed. Every judged figure, the ripple by sample and the
+model's terms equal those of the run above; the README's figures name the
+run above.
