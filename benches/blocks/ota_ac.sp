@@ -38,16 +38,12 @@ cwn outn 0 0.3p
 
 .control
 set num_threads=1
+* no device probes: the extracted netlist renumbers the transistors
 op
 let idd_ua = -i(vdd)*1e6
-let gm1_us = @n.xo.xmi1.nsg13_hv_pmos[gm]*1e6
-let id1_ua = @n.xo.xmi1.nsg13_hv_pmos[ids]*1e6
-let gmid1 = gm1_us/id1_ua
-let vgs1 = @n.xo.xmi1.nsg13_hv_pmos[vgs]
 let outcm = (v(outp)+v(outn))/2
 let outdm = v(outp)-v(outn)
-let cdb1_ff = @n.xo.xmi1.nsg13_hv_pmos[cjd]*1e15
-print idd_ua gm1_us id1_ua gmid1 vgs1 outcm outdm
+print idd_ua outcm outdm
 
 ac dec 40 1 100meg
 let tdm = -(v(outp)-v(outn))/(v(fbp)-v(fbn))
