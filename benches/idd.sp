@@ -1,6 +1,6 @@
 kinetic-lead idd: supply current with the clock running
 
-.param voff=0.3 amp=0 ftone=100 trim=0 held=0 acin=0 ramp=0
+.param voff=0.3 amp=0 ftone=100 trim=0 held=0 acin=0 ramp=0 dvservo=0 dielec=0
 .include benches/servo_dc.inc
 .include spice/channel.spice
 .include benches/channel.inc

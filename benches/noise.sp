@@ -1,6 +1,6 @@
 kinetic-lead noise: white floor near 4 kHz with the choppers held, and the servo's baseband noise
 
-.param voff=0 amp=0 ftone=100 trim=0 held=1 acin=1 ramp=0
+.param voff=0 amp=0 ftone=100 trim=0 held=1 acin=1 ramp=0 dvservo=0
 .include benches/servo_dc.inc
 .include spice/channel.spice
 .include benches/channel.inc

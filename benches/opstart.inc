@@ -5,14 +5,20 @@
 * offset without one fails
 .if (abs(vdd - 3.3) < 0.01 && abs(voff) < 0.01)
 .include benches/opstart/typical_0mv.inc
+.elseif (abs(vdd - 3.3) < 0.01 && abs(voff - 0.3) < 0.01)
+.include benches/opstart/typical_300mv.inc
 .elseif (abs(vdd - 3.3) < 0.01 && abs(voff - 0.5) < 0.01)
 .include benches/opstart/typical_500mv.inc
 .elseif (abs(vdd - 3.0) < 0.01 && abs(voff) < 0.01)
 .include benches/opstart/slow_0mv.inc
+.elseif (abs(vdd - 3.0) < 0.01 && abs(voff - 0.3) < 0.01)
+.include benches/opstart/slow_300mv.inc
 .elseif (abs(vdd - 3.0) < 0.01 && abs(voff - 0.5) < 0.01)
 .include benches/opstart/slow_500mv.inc
 .elseif (abs(vdd - 3.6) < 0.01 && abs(voff) < 0.01)
 .include benches/opstart/fast_0mv.inc
+.elseif (abs(vdd - 3.6) < 0.01 && abs(voff - 0.3) < 0.01)
+.include benches/opstart/fast_300mv.inc
 .elseif (abs(vdd - 3.6) < 0.01 && abs(voff - 0.5) < 0.01)
 .include benches/opstart/fast_500mv.inc
 .endif

@@ -1,6 +1,6 @@
 kinetic-lead pm_main: main ota loop gain by voltage and current injection
 
-.param voff=0 amp=0 ftone=100 trim=0 held=1 acin=0 ramp=0
+.param voff=0 amp=0 ftone=100 trim=0 held=1 acin=0 ramp=0 dvservo=0
 .include benches/servo_dc.inc
 .include benches/channel_probe.inc
 .include benches/channel.inc

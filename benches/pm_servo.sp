@@ -1,6 +1,6 @@
 kinetic-lead pm_servo: servo ota loop gain at its 500 mV settled output
 
-.param voff=0.5 amp=0 ftone=100 trim=0 held=1 acin=0 ramp=0
+.param voff=0.5 amp=0 ftone=100 trim=0 held=1 acin=0 ramp=0 dvservo=0
 .include benches/servo_dc.inc
 .include spice/channel.spice
 .include benches/channel.inc

@@ -1,18 +1,18 @@
 kinetic-lead pres: high-pass corner of cfb and rfb, choppers held, and the servo corner that rint gives
 
-.param voff=0 amp=0 ftone=100 trim=0 held=1 acin=1 ramp=0
+.param voff=0 amp=0 ftone=100 trim=0 held=1 acin=1 ramp=0 dvservo=0
 .include benches/servo_dc.inc
 .include spice/channel.spice
 .include benches/channel.inc
 .include benches/opstart.inc
 
 * lone rint chain
-* four units with their wells on the chain input, both ends at mid supply
+* four units, both ends at mid supply
 vrinta rinta 0 dc {vdd/2} ac 1
-xri1 rinta ri1 rinta pres
-xri2 ri1 ri2 rinta pres
-xri3 ri2 ri3 rinta pres
-xri4 ri3 rintb rinta pres
+xri1 rinta ri1 pres
+xri2 ri1 ri2 pres
+xri3 ri2 ri3 pres
+xri4 ri3 rintb pres
 vrintb rintb 0 dc {vdd/2}
 * lone cint, cdsl and cfb
 * the sizes of the netlists, so the servo corner takes the corner's capacitance
@@ -24,15 +24,15 @@ vcfb cfba 0 dc 0 ac 1
 xcfb cfba 0 cap_cmim w=11.5u l=11.5u
 vcin cina 0 dc 0 ac 1
 xcin cina 0 cap_cmim w=115.4u l=115.4u
-* lone rfb units, well on the driven side as in the channel, at the peak that
-* a 1 mv tone at 40 db puts across each side's rfb (50 mv), either sign; the
-* behavioural model takes their chord resistance
+* lone rfb units at the peak that a 1 mv tone at 40 db puts across each
+* side's rfb (50 mv), either sign; the behavioural model takes their chord
+* resistance
 .param vrfbpeak=50m
 .csparam vrfbpeak={vrfbpeak}
 vrfbhi rfbhi 0 dc {vdd/2+vrfbpeak}
-xrfbhi rfbhi rfbmid rfbhi pres
+xrfbhi rfbhi rfbmid pres
 vrfblo rfblo 0 dc {vdd/2-vrfbpeak}
-xrfblo rfblo rfbmid rfblo pres
+xrfblo rfblo rfbmid pres
 vrfbmid rfbmid 0 dc {vdd/2}
 
 .control

@@ -13,17 +13,22 @@
 
 .subckt servo inp inn outp outn vcm ib vdd vss
 
-xrp1 inp rp1 inp pres
-xrp2 rp1 rp2 inp pres
-xrp3 rp2 rp3 inp pres
-xrp4 rp3 sump inp pres
-xrn1 inn rn1 inn pres
-xrn2 rn1 rn2 inn pres
-xrn3 rn2 rn3 inn pres
-xrn4 rn3 sumn inn pres
+xrp1 inp rp1 pres
+xrp2 rp1 rp2 pres
+xrp3 rp2 rp3 pres
+xrp4 rp3 sump pres
+xrn1 inn rn1 pres
+xrn2 rn1 rn2 pres
+xrn3 rn2 rn3 pres
+xrn4 rn3 sumn pres
 
 xcip outp sump cap_cmim w=270.8u l=270.8u
 xcin outn sumn cap_cmim w=270.8u l=270.8u
+
+* reservoir, 40 pf across the outputs
+* holds the servo output while cdsl takes its edge charge: the droop is
+* about 9 % of the swing, where the integrator alone drooped 43 %
+xcres outp outn cap_cmim w=163u l=163u
 
 xota sump sumn drvn drvp vref ib vdd vss ota_servo
 * common-mode reference step for the cmfb loop: outcm/vref = T/(1 + T)
@@ -42,4 +47,12 @@ rfixn outn fixn 0.5g noisy=0
 lfixn fixn fixm 1T
 vfixn fixm fixs dc {-vservo/2}
 rfixs fixs sumn 0.5g noisy=0
+
+* estimated wire loads
+* summing nodes, 100 um at 0.1 ff/um; servo outputs to chdsl, 300 um
+cwsump sump vss 10f
+cwsumn sumn vss 10f
+cwoutp outp vss 30f
+cwoutn outn vss 30f
+
 .ends

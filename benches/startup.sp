@@ -1,6 +1,6 @@
 kinetic-lead startup: supply ramped in 10 us, no preset
 
-.param voff=0 amp=0 ftone=100 trim=0 held=0 acin=0 ramp=1
+.param voff=0 amp=0 ftone=100 trim=0 held=0 acin=0 ramp=1 dvservo=0
 .include spice/servo.spice
 .include spice/channel.spice
 .include benches/channel.inc

@@ -7,15 +7,16 @@ import sys
 
 import numpy as np
 
-SETTLED_MEAN_V = 0.05
+SETTLED_MEAN_V = 0.005
 MIN_POINTS_PER_PERIOD = 20
 
-# the channel's chopper clock, and the tone and fit window of the gain
-# bench's 12 ms run (benches/gain.sp, offset500.sp; tied to them by a test)
+# the channel's chopper clock, and the tone and fit window of the gain run
+# (benches/gain.sp; tied to it by a test). The run starts settled, so one
+# whole period of the tone after the first two clock periods is fitted
 FCH = 4000.0
 TONE_AMPLITUDE = 1e-3
 TONE_FREQ = 100.0
-TONE_WINDOW = (2e-3, 12e-3)
+TONE_WINDOW = (0.5e-3, 10.5e-3)
 
 
 class FitError(ValueError):
@@ -73,20 +74,27 @@ def _weights(t):
     return span
 
 
-def fit_tone(t, y, freq, start, stop):
-    """Amplitude, phase (rad, of a sine), offset and drift (per s) of a tone."""
+def fit_tone(t, y, freq, start, stop, others=()):
+    """Amplitude, phase (rad, of a sine), offset and drift (per s) of a tone.
+
+    others are further frequencies fitted in the same least squares (a
+    harmonic, the chopping clock); their amplitudes come back in "others".
+    """
     tw, yw = _window(np.asarray(t, float), np.asarray(y, float), start, stop, 1 / freq)
-    omega = 2 * math.pi * freq
     middle = (start + stop) / 2
-    basis = np.column_stack([np.sin(omega * tw), np.cos(omega * tw),
-                             np.ones_like(tw), tw - middle])
+    columns = []
+    for each in (freq, *others):
+        omega = 2 * math.pi * each
+        columns += [np.sin(omega * tw), np.cos(omega * tw)]
+    basis = np.column_stack(columns + [np.ones_like(tw), tw - middle])
     root = np.sqrt(_weights(tw))
     coef, *_ = np.linalg.lstsq(basis * root[:, None], yw * root, rcond=None)
-    sine, cosine, offset, drift = coef
+    sine, cosine = coef[0], coef[1]
     return {"amplitude": math.hypot(sine, cosine),
             "phase": math.atan2(cosine, sine),
-            "offset": offset,
-            "drift": drift}
+            "offset": coef[-2],
+            "drift": coef[-1],
+            "others": [math.hypot(coef[2 + 2 * k], coef[3 + 2 * k]) for k in range(len(others))]}
 
 
 def fit_ripple(t, y, fch, edge, start, stop):
@@ -110,22 +118,42 @@ def window_mean(t, y, start, stop, period):
     return float(np.average(yw, weights=_weights(tw)))
 
 
+def period_means(t, y, start, stop, period):
+    """Time-weighted means over each whole period of a window."""
+    count = round((stop - start) / period)
+    if count < 1 or abs((stop - start) / period - count) > 1e-3:
+        raise FitError(f"window {start:g} to {stop:g} s is not whole periods of {period:g} s")
+    return [window_mean(t, y, start + k * period, start + (k + 1) * period, period)
+            for k in range(count)]
+
+
 def settled_mean(t, y, start, stop, period):
-    """Time-weighted mean of outp - outn over a window; refuses an unsettled channel."""
-    mean = window_mean(t, y, start, stop, period)
-    if abs(mean) > SETTLED_MEAN_V:
-        raise FitError(f"mean of outp - outn is {mean * 1e3:.1f} mV, over "
+    """Time-weighted mean of outp - outn over a window; refuses an unsettled channel.
+
+    Every whole clock period of the window must have its mean within the
+    bound, so that a drifting output is refused as well as an offset one.
+    """
+    means = period_means(t, y, start, stop, 1 / FCH)
+    worst = max(means, key=abs)
+    if abs(worst) > SETTLED_MEAN_V:
+        raise FitError(f"a clock period's mean of outp - outn is {worst * 1e3:.2f} mV, over "
                        f"{SETTLED_MEAN_V * 1e3:.0f} mV: the servo or electrode preset is off")
-    return mean
+    return window_mean(t, y, start, stop, period)
 
 
 def settled_gain(path, amplitude, freq, start, stop):
+    """Gain (dB), mean, and the fit with its second harmonic and clock component."""
     t, y = read_wrdata(path)
-    result = fit_tone(t, y, freq, start, stop)
+    result = fit_tone(t, y, freq, start, stop, others=(2 * freq, FCH))
+    omega = 2 * math.pi * freq
+    tone = result["amplitude"] * np.sin(omega * t + result["phase"])
     try:
-        mean = settled_mean(t, y, start, stop, 1 / freq)
+        mean = settled_mean(t, y - tone, start, stop, 1 / freq)
     except FitError as error:
         raise FitError(f"{path}: {error}")
+    second, clock = result["others"]
+    result["hd2_dbc"] = 20 * math.log10(max(second, 1e-30) / result["amplitude"])
+    result["fch"] = clock
     return 20 * math.log10(result["amplitude"] / amplitude), mean, result
 
 
@@ -147,10 +175,12 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        gain, mean, _ = settled_gain(os.path.join(args.dir, "gain.dat"),
-                                     args.amplitude, args.freq, args.start, args.stop)
+        gain, mean, result = settled_gain(os.path.join(args.dir, "gain.dat"),
+                                          args.amplitude, args.freq, args.start, args.stop)
         print(f"mean_mv = {mean * 1e3:.3f}")
         print(f"gain_db = {gain:.4f}")
+        print(f"hd2_dbc = {result['hd2_dbc']:.2f}")
+        print(f"fch_mv = {result['fch'] * 1e3:.4f}")
     except FitError as error:
         print(f"fit: {error}", file=sys.stderr)
         return 1

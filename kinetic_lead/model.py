@@ -48,11 +48,12 @@ import sys
 import numpy as np
 
 from kinetic_lead import fit, loop, spice
+from kinetic_lead import gain as gain_bench
 
 FCH = fit.FCH
 FTONE = fit.TONE_FREQ
-R_ELECTRODE = 51e3    # each electrode of benches/channel.inc: 51 kOhm || 47 nF
-C_ELECTRODE = 47e-9
+R_ELECTRODE = gain_bench.R_ELECTRODE
+C_ELECTRODE = gain_bench.C_ELECTRODE
 
 PRES_FIGURES = ["cin", "cfb", "cdsl", "cint", "rint_gohm", "rfb_chord_gohm"]
 
@@ -128,13 +129,9 @@ def block_runs(header, netlist, folder, root):
 
 
 def transistor_gain(header, netlist, folder, root):
-    """The gain bench at the corner, fitted as the gain row fits it."""
-    run_folder = os.path.join(folder, "gain")
-    spice.run(spice.bench_deck(os.path.join(root, "benches/gain.sp"), header, netlist),
-              "gain", run_folder, timeout=3600, root=root)
-    gain, mean, _ = fit.settled_gain(os.path.join(run_folder, "gain.dat"), fit.TONE_AMPLITUDE,
-                                     FTONE, *fit.TONE_WINDOW)
-    return gain, mean
+    """The gain bench's own runs at the corner, fitted as the gain row fits them."""
+    gain_db, mean, _ = gain_bench.measure(header, netlist, root, os.path.join(folder, "gain"))
+    return gain_db, mean
 
 
 def main(argv=None):
@@ -164,7 +161,8 @@ def main(argv=None):
         if args.blocks_only:
             return 0
         transistor_db, mean = transistor_gain(header, netlist, folder, root)
-    except (ModelError, spice.SimulationError, loop.LoopError, fit.FitError) as error:
+    except (ModelError, gain_bench.GainError, spice.SimulationError, loop.LoopError,
+            fit.FitError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     print(f"transistor_mean_mv = {mean * 1e3:.3f}")

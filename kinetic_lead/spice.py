@@ -2,7 +2,9 @@
 
 import os
 import re
+import select
 import subprocess
+import time
 
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
@@ -21,13 +23,7 @@ def kit_models():
     return models
 
 
-def run(deck_text, name, folder, timeout=1800, root=None):
-    """Write and run one deck in folder; returns the log text.
-
-    root, where given, joins ngspice's sourcepath, so that includes inside
-    the project's bench files (written relative to the project) resolve.
-    """
-    os.makedirs(folder, exist_ok=True)
+def _spiceinit(folder, root):
     models = kit_models()
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
@@ -35,6 +31,16 @@ def run(deck_text, name, folder, timeout=1800, root=None):
             handle.write(f"setcs sourcepath = ( $sourcepath '{root}' )\n")
         for library in OSDI:
             handle.write(f"osdi {models}/osdi/{library}\n")
+
+
+def run(deck_text, name, folder, timeout=1800, root=None):
+    """Write and run one deck in folder; returns the log text.
+
+    root, where given, joins ngspice's sourcepath, so that includes inside
+    the project's bench files (written relative to the project) resolve.
+    """
+    os.makedirs(folder, exist_ok=True)
+    _spiceinit(folder, root)
     with open(os.path.join(folder, name + ".sp"), "w") as handle:
         handle.write(deck_text)
     try:
@@ -96,3 +102,86 @@ def command_env():
     except (KeyError, OSError) as error:
         raise SimulationError(f"the sign-off environment is incomplete ({error})")
     return folder, header, netlist
+
+
+class Session:
+    """One ngspice process in pipe mode, driven a command at a time.
+
+    Runs that must share one mismatch draw (a preset search, a trim search)
+    step a parameter with alterparam and reset inside this one process.
+    """
+
+    MARK = "@@ready"
+
+    def __init__(self, deck_text, name, folder, root=None):
+        os.makedirs(folder, exist_ok=True)
+        _spiceinit(folder, root)
+        self.folder = folder
+        self.name = name
+        with open(os.path.join(folder, name + ".sp"), "w") as handle:
+            handle.write(deck_text)
+        self.log = open(os.path.join(folder, name + ".log"), "w")
+        self.process = subprocess.Popen(["ngspice", "-p", name + ".sp"], cwd=folder,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+        # the pipe is read in raw chunks, because select() cannot see lines
+        # that a buffered reader has already taken
+        self.pending = ""
+        self.count = 0
+        self.command("echo loaded", timeout=300)
+
+    def command(self, line, timeout=1800):
+        """Run one control line; returns what ngspice printed for it."""
+        self.count += 1
+        mark = f"{self.MARK} {self.count}"
+        try:
+            self.process.stdin.write(f"{line}\necho {mark}\n")
+            self.process.stdin.flush()
+        except (BrokenPipeError, OSError):
+            raise SimulationError(f"{self.name}: ngspice is gone, see {self.folder}/{self.name}.log")
+        deadline = time.monotonic() + timeout
+        out = []
+        while True:
+            while "\n" not in self.pending:
+                left = deadline - time.monotonic()
+                if left <= 0:
+                    self.close()
+                    raise SimulationError(f"{self.name}: '{line}' ran past {timeout} s")
+                ready, _, _ = select.select([self.process.stdout], [], [], left)
+                if not ready:
+                    continue
+                chunk = os.read(self.process.stdout.fileno(), 65536)
+                if not chunk:
+                    self.close()
+                    raise SimulationError(f"{self.name}: ngspice stopped during '{line}', "
+                                          f"see {self.folder}/{self.name}.log")
+                self.pending += chunk.decode(errors="replace")
+            text, self.pending = self.pending.split("\n", 1)
+            self.log.write(text + "\n")
+            if text.strip() == mark:
+                break
+            out.append(text + "\n")
+        self.log.flush()
+        printed_text = "".join(out)
+        for bad in ("error", "no such command", "timestep too small", "simulation interrupted"):
+            if bad in printed_text.lower():
+                raise SimulationError(f"{self.name}: '{line}' failed ({bad}), "
+                                      f"see {self.folder}/{self.name}.log")
+        return printed_text
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+                self.process.wait(timeout=30)
+            except (BrokenPipeError, OSError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()

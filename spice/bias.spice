@@ -50,4 +50,14 @@ xrl8 l7 vss vss rhigh w=0.5u l=150u b=0
 * 2 mohm source, puts a 40 khz pole on the divider noise
 xcv1 vcm vss cap_cmim w=26u l=26u
 xcv2 vdd vcm cap_cmim w=26u l=26u
+
+* estimated wire loads
+* 500 um from the pin, 200 um to each block at 0.1 ff/um
+cwibias ibias vss 50f
+cwibm ibm vss 20f
+cwibs ibs vss 20f
+cwibd ibd vss 20f
+cwibc ibc vss 20f
+cwvcm vcm vss 20f
+
 .ends

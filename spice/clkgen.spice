@@ -71,4 +71,11 @@ xp_u2a u2a m2 vdd vdd sg13_hv_pmos w=1u l=0.45u
 xn_u2b c2b u2a vss vss sg13_hv_nmos w=3u l=0.45u
 xp_u2b c2b u2a vdd vdd sg13_hv_pmos w=7.5u l=0.45u
 
+* estimated wire loads
+* phase trunks, 2 mm of metal2 at 0.1 ff/um past six choppers and the ota
+cwc1 c1 vss 0.2p
+cwc1b c1b vss 0.2p
+cwc2 c2 vss 0.2p
+cwc2b c2b vss 0.2p
+
 .ends

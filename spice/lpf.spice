@@ -47,4 +47,10 @@ xrn18 n17 n18 vss rhigh w=0.5u l=153.5u b=0
 xrn19 n18 n19 vss rhigh w=0.5u l=153.5u b=0
 xrn20 n19 outn vss rhigh w=0.5u l=153.5u b=0
 xcn outn vss cap_cmim w=141u l=141u
+
+* estimated wire loads
+* 200 um to the sampling stage at 0.1 ff/um
+cwoutp outp vss 20f
+cwoutn outn vss 20f
+
 .ends

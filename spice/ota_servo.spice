@@ -1,6 +1,7 @@
 .subckt ota_servo inp inn outp outn vcm ib vdd vss
 
 * bias
+* quarter of the main ota's current density; 100 um sinks for low 1/f noise and offset
 xmb0 ib ib vss vss sg13_hv_nmos w=12.5u l=100u
 xmb1 vbp ib vss vss sg13_hv_nmos w=12.5u l=100u
 xmb2 vbp vbp vdd vdd sg13_hv_pmos w=20u l=40u
@@ -10,11 +11,14 @@ xmb5 vbpc ib vss vss sg13_hv_nmos w=6.25u l=100u
 xmb6 vbpc vbpc vdd vdd sg13_hv_pmos w=1u l=16u
 
 * input pair and tail
+* 2 ua tail; 8000 um2 a device for 1/f noise at baseband, because this
+* integrator is not chopped and its noise reaches the input through cdsl/cin
 xmt tail vbp vdd vdd sg13_hv_pmos w=20u l=40u
 xmi1 fp inp tail tail sg13_hv_pmos w=400u l=20u ng=20
 xmi2 fn inn tail tail sg13_hv_pmos w=400u l=20u ng=20
 
 * sinks
+* 100 um long, so their 1/f noise and offset stay below the pair's
 xms1 fp ib vss vss sg13_hv_nmos w=3.1u l=100u
 xms2 fn ib vss vss sg13_hv_nmos w=3.1u l=100u
 xmk1 fp cmx vss vss sg13_hv_nmos w=6.9u l=100u
@@ -43,12 +47,18 @@ xmr2 vbfn vbfn r1 vss sg13_hv_nmos w=0.67u l=1u
 xmr3 vbfn vbp vdd vdd sg13_hv_pmos w=10u l=40u
 
 * output stages
-xmop1 outp ap vdd vdd sg13_hv_pmos w=6u l=1u
-xmon1 outp bp vss vss sg13_hv_nmos w=3u l=1u
-xmop2 outn an vdd vdd sg13_hv_pmos w=6u l=1u
-xmon2 outn bn vss vss sg13_hv_nmos w=3u l=1u
+* four times the first cut's width (about 4.5 ua quiescent a side): every
+* clock edge takes 6 pc a side from the reservoir through cdsl, and the
+* stage must put it back within about 2 us; narrower, the edge charge pumped
+* the chopped domain at the fast corner until the output was a square wave
+xmop1 outp ap vdd vdd sg13_hv_pmos w=24u l=1u ng=4
+xmon1 outp bp vss vss sg13_hv_nmos w=12u l=1u ng=2
+xmop2 outn an vdd vdd sg13_hv_pmos w=24u l=1u ng=4
+xmon2 outn bn vss vss sg13_hv_nmos w=12u l=1u ng=2
 
 * miller compensation
+* 5 pf a gate; the integrator's feedback factor is near one, so the loop
+* needs far more than a quarter of the main ota's 3 pf
 xcap1 outp ap cap_cmim w=57u l=57u
 xcbp1 outp bp cap_cmim w=57u l=57u
 xcap2 outn an cap_cmim w=57u l=57u

@@ -2,14 +2,14 @@
 
 * rint, four units a side: 150 gohm at typical and 28 gohm at fast, both at
 * 70 c (pres bench)
-xrp1 inp rp1 inp pres
-xrp2 rp1 rp2 inp pres
-xrp3 rp2 rp3 inp pres
-xrp4 rp3 sump inp pres
-xrn1 inn rn1 inn pres
-xrn2 rn1 rn2 inn pres
-xrn3 rn2 rn3 inn pres
-xrn4 rn3 sumn inn pres
+xrp1 inp rp1 pres
+xrp2 rp1 rp2 pres
+xrp3 rp2 rp3 pres
+xrp4 rp3 sump pres
+xrn1 inn rn1 pres
+xrn2 rn1 rn2 pres
+xrn3 rn2 rn3 pres
+xrn4 rn3 sumn pres
 
 * cint, 110 pf a side: rint's current noise integrates on it, and at the fast
 * corner (rint 28 gohm) 80 pf left 0.93 uvrms of it at the channel input;
@@ -17,6 +17,19 @@ xrn4 rn3 sumn inn pres
 xcip outp sump cap_cmim w=270.8u l=270.8u
 xcin outn sumn cap_cmim w=270.8u l=270.8u
 
+* reservoir, 40 pf across the outputs
+* holds the servo output while cdsl takes its edge charge: the droop is
+* about 9 % of the swing, where the integrator alone drooped 43 %
+xcres outp outn cap_cmim w=163u l=163u
+
 * integrator: outp falls while inp is above inn
 xota sump sumn outn outp vcm ib vdd vss ota_servo
+
+* estimated wire loads
+* summing nodes, 100 um at 0.1 ff/um; servo outputs to chdsl, 300 um
+cwsump sump vss 10f
+cwsumn sumn vss 10f
+cwoutp outp vss 30f
+cwoutn outn vss 30f
+
 .ends

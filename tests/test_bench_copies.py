@@ -83,12 +83,10 @@ def first_param_line(path):
 
 def test_python_tone_and_clock_match_the_decks():
     from kinetic_lead import fit, model
-    for deck in ("benches/gain.sp", "benches/offset500.sp"):
-        params = dict(field.split("=") for field in first_param_line(deck).split()[1:])
-        assert params["amp"] == "1m" and fit.TONE_AMPLITUDE == 1e-3
-        assert float(params["ftone"]) == fit.TONE_FREQ
-        with open(os.path.join(ROOT, deck)) as handle:
-            assert "tran 0.5u 12m\n" in handle.read() and fit.TONE_WINDOW[1] == 12e-3
+    params = dict(field.split("=") for field in first_param_line("benches/gain.sp").split()[1:])
+    assert params["amp"] == "1m" and fit.TONE_AMPLITUDE == 1e-3
+    assert float(params["ftone"]) == fit.TONE_FREQ
+    assert params["dvservo"] == "0"
     with open(os.path.join(ROOT, "benches", "preset.inc")) as handle:
         assert ".param fch=4k " in handle.read() and fit.FCH == 4000.0
     electrodes = [line for line in devices("benches/channel.inc") if line[:3] in ("rep", "cep")]

@@ -84,7 +84,32 @@ def test_bad_waveform_file_fails(name):
 
 def test_settled_mean_refuses_an_unsettled_channel():
     time = np.linspace(0, 1.5e-3, 301)
-    with pytest.raises(fit.FitError, match="over 50 mV"):
-        fit.settled_mean(time, np.full_like(time, 0.3), 0.5e-3, 1.5e-3, 0.25e-3)
-    assert fit.settled_mean(time, np.full_like(time, 0.01), 0.5e-3, 1.5e-3,
-                            0.25e-3) == pytest.approx(0.01)
+    with pytest.raises(fit.FitError, match="over 5 mV"):
+        fit.settled_mean(time, np.full_like(time, 0.03), 0.5e-3, 1.5e-3, 0.25e-3)
+    assert fit.settled_mean(time, np.full_like(time, 0.004), 0.5e-3, 1.5e-3,
+                            0.25e-3) == pytest.approx(0.004)
+
+
+def test_settled_mean_refuses_a_drift_that_averages_out():
+    # a ramp from -8 to +8 mV has a zero mean, but its first and last clock
+    # periods are off by more than the bound
+    time = np.linspace(0, 1.5e-3, 1501)
+    ramp = 0.016 * (time - 1.0e-3) / 1.0e-3
+    with pytest.raises(fit.FitError, match="clock period"):
+        fit.settled_mean(time, ramp, 0.5e-3, 1.5e-3, 0.25e-3)
+
+
+def test_gain_prints_second_harmonic_and_clock_component(tmp_path):
+    t = uneven_time(10.5e-3)
+    y = (0.1 * np.sin(2 * math.pi * 100 * t) + 0.001 * np.sin(2 * math.pi * 200 * t + 1)
+         + 0.004 * np.sin(2 * math.pi * 4000 * t))
+    np.savetxt(tmp_path / "gain.dat", np.column_stack([t, y]))
+    gain, _, result = fit.settled_gain(str(tmp_path / "gain.dat"), 1e-3, 100, 0.5e-3, 10.5e-3)
+    assert gain == pytest.approx(40.0, abs=0.01)
+    assert result["hd2_dbc"] == pytest.approx(-40.0, abs=0.1)
+    assert result["fch"] == pytest.approx(0.004, rel=0.01)
+    # a doubled harmonic reads 6 dB higher, not the same
+    y2 = y + 0.001 * np.sin(2 * math.pi * 200 * t + 1)
+    np.savetxt(tmp_path / "gain.dat", np.column_stack([t, y2]))
+    _, _, doubled = fit.settled_gain(str(tmp_path / "gain.dat"), 1e-3, 100, 0.5e-3, 10.5e-3)
+    assert doubled["hd2_dbc"] - result["hd2_dbc"] == pytest.approx(6.02, abs=0.1)

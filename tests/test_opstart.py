@@ -37,8 +37,8 @@ def test_last_point_and_nodesets(tmp_path):
     lines = opstart.nodesets(names, values)
     assert ".nodeset v(outp)=1.64447" in lines
     assert ".nodeset v(xch.xservo.sump)=1.64" in lines
-    # the hold switch's node and the supply current are not nodes of a bench
-    assert not any("hold" in line or "vsupply" in line for line in lines)
+    # a supply current is not a node
+    assert not any("vsupply" in line for line in lines)
     # the lone servo of the noise bench starts where the channel's servo stands
     assert ".nodeset v(xlone.sump)=1.64" in lines
 

@@ -18,7 +18,7 @@ def test_preset_formula_against_hand_values(tmp_path):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
     deck = tmp_path / "preset.sp"
-    lines = ["preset check", ".param voff=0.3 vdd=3.3 cap_carea=1.5e-15",
+    lines = ["preset check", ".param voff=0.3 vdd=3.3 cap_carea=1.5e-15 dvservo=0",
              f".include {os.getcwd()}/benches/preset.inc",
              "v1 a 0 dc 1", "r1 a 0 1k"]
     for name in HAND:

@@ -8,14 +8,14 @@ xo sump sumn outp outn vcm ib vdd 0 ota_servo
 * input side: rint chains from the filter outputs, held at vcm
 vfp fltp 0 dc {vdd/2} ac 0
 vfn fltn 0 dc {vdd/2} ac 0
-xrp1 fltp rp1 fltp pres
-xrp2 rp1 rp2 fltp pres
-xrp3 rp2 rp3 fltp pres
-xrp4 rp3 sump fltp pres
-xrn1 fltn rn1 fltn pres
-xrn2 rn1 rn2 fltn pres
-xrn3 rn2 rn3 fltn pres
-xrn4 rn3 sumn fltn pres
+xrp1 fltp rp1 pres
+xrp2 rp1 rp2 pres
+xrp3 rp2 rp3 pres
+xrp4 rp3 sump pres
+xrn1 fltn rn1 pres
+xrn2 rn1 rn2 pres
+xrn3 rn2 rn3 pres
+xrn4 rn3 sumn pres
 
 * cint 110 pF behind the loop break; the integrator takes outp back to sumn
 lbrkp outp brkp 1e12

@@ -7,7 +7,7 @@ vac a ad dc 0 ac 1
 eb bd cm d 0 -0.5
 vsense bd b 0
 
-x1 a b a pres
+x1 a b pres
 
 .options gmin=1e-18 abstol=1e-18
 
