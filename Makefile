@@ -1,7 +1,9 @@
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/channel.toml
+DRAWN := ota chopper trimdac
 
-.PHONY: tables test signoff gain check clean opstart
+.PHONY: tables test layout signoff gain check clean opstart crossings ripple50
 
 tables:
 	$(PYTHON) -m kinetic_lead.gmid --out build/gmid
@@ -9,10 +11,19 @@ tables:
 test:
 	$(PYTHON) -m pytest -q tests
 
+# the drawn core: one gdstk script a block on the kit's PCells
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p build/gds
+	$(PYTHON_EXE) $< $@
+
 gain:
 	signoff sim $(CONFIG) gain --corner typical
 
-signoff:
+# every configuration in signoff/: the drawn blocks alone, then the channel
+signoff: layout
+	@for block in $(DRAWN); do signoff run signoff/$$block.toml || exit 1; done
 	signoff run $(CONFIG)
 
 check: test signoff
@@ -22,7 +33,11 @@ check: test signoff
 clean:
 	rm -rf build
 
-# operating-point starts of the .op, .ac and .noise benches; run again after
-# any change to a netlist in spice/ or to the channel's bench files
+# operating-point starts of every bench; run again after any change to a
+# netlist in spice/ or to the channel's bench files
 opstart:
 	$(PYTHON) -m kinetic_lead.opstart
+
+# each block's shortest bench at the crossings of the ranges (outside CI)
+crossings:
+	$(PYTHON) -m kinetic_lead.crossings

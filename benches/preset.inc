@@ -7,7 +7,7 @@
 * relaxation moved the output's mean by tens of millivolts within a run.
 * dvservo is the correction that a preset search finds on the running
 * channel, because the formula misses what the real servo also cancels
-.param fch=4k relec=51k
+.param fch=4k relec=51k celec=47n
 .param cinside=115.4 cdslside=57.7
 .param cin={cap_carea*cinside*cinside + 40e-18*4*cinside}
 .param cdsl={cap_carea*cdslside*cdslside + 40e-18*4*cdslside}

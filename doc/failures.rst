@@ -329,3 +329,43 @@ commit f9660a9): the nominal ratio matched the channel better there, by an
 effect that was not traced. The gain's dependence on the output's DC (0.15
 dB for 27 mV) is the same nonlinearity of Rfb under the clock-edge spikes
 that costs the gain at the fast corner.
+
+Servo output drooped at every clock edge
+----------------------------------------
+
+*Seen:* at 300 mV of electrode offset the servo output drooped by 509 mV
+(43 %) at each edge and the output spiked by 0.9 to 1.0 V for several
+microseconds. At fast the output's phase-1 minus phase-2 mean grew from 62
+mV to 1.04 V within 5 ms, and the gain row gave 34.2 dB.
+
+*Cause:* CHdsl swings Cdsl's driven plate by the whole servo output at every
+edge, about 6 pC a side at 300 mV, and the integrator's output had only a few
+picofarads and a 1.1 uA class-AB stage to deliver it. The late charge landed
+on Cfb, and Rfb, whose well was tied to its feedback end, conducted it
+one-sidedly, which pumped the chopped domain.
+
+*Fix:* a 40 pF reservoir across the servo outputs and an output stage four
+times as wide (24/1 and 12/1 um). The spike bench then gives 12.2 % of droop
+and 141 mV across Rfb at typical, 128 mV at fast, and pm_servo keeps 76 to
+91 degrees. Rfb's well moved to the unit's middle node, where the unit
+saturates near 9.8 pA at fast and 70 C instead of conducting exponentially
+beyond about 150 mV.
+
+Output drift of 10 mV across the gain fit
+-----------------------------------------
+
+*Seen:* with the settled start the gain run's clock-period means of
+outp - outn drifted from -2.5 to -12.4 mV over the 10 ms fit at typical and
+at fast, past the 5 mV bound, and the same drift showed in short runs
+without the tone.
+
+*Cause:* each electrode's 47 nF carries a sawtooth: it jumps by the charge
+of a half period at every edge and relaxes through 51 kOhm between them. The
+preset put it at the sawtooth's mean, but t = 0 stands right after a
+phase-1 edge, where the sawtooth is half a jump (63 uV) higher. The missing
+charge relaxed with 2.4 ms and moved the input by 120 uV differential, the
+output by 12 mV.
+
+*Fix:* the electrode preset is the post-edge value, I (R + 1/(4 fch C)),
+and the run's measured chopper current corrects I. The short runs' period
+means then agree within 0.5 mV.

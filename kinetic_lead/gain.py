@@ -12,6 +12,7 @@ draw.
 
 import argparse
 import os
+import re
 import sys
 
 import numpy as np
@@ -24,8 +25,12 @@ PRESET_WINDOW = (0.25e-3, 0.75e-3)
 # differential step of the servo preset: about 50 mV at the output
 PRESET_STEP = 2e-3
 STEP = "0.5u"
+# some mismatch samples stop at a clock edge with 'timestep too small' at
+# abstol 1e-13 and pass at 1e-12 (doc/failures.rst)
+RETRY_ABSTOL = "1e-12"
 ELECTRODE_RUN = 0.5e-3
-ELECTRODE_WINDOW = (0.25e-3, 0.5e-3)
+# whole clock periods from mid-phase to mid-phase, clear of the edges' jumps
+ELECTRODE_WINDOW = (0.1875e-3, 0.4375e-3)
 # each electrode of benches/channel.inc: 51 kOhm || 47 nF
 R_ELECTRODE = 51e3
 C_ELECTRODE = 47e-9
@@ -38,17 +43,34 @@ class GainError(RuntimeError):
 def open_session(header, netlist, root, folder, params):
     text = spice.bench_deck(os.path.join(root, DECK), header, netlist, params)
     session = spice.Session(text, "channel", folder, root=root)
+    found = re.findall(r"\babstol=(\S+)", header)
+    # the corner's own tolerance, restored after a retry (options outlive reset)
+    session.abstol = found[-1] if found else "1e-12"
     session.command("set numdgt=16")
     session.command("set wr_singlescale")
     return session
 
 
 def transient(session, stop, name, params):
-    """One run at the given parameters; returns time and outp - outn."""
+    """One run at the given parameters; returns time, outp - outn and the log.
+
+    A run that stops on 'timestep too small' at a clock edge is run once
+    more with the current tolerance at RETRY_ABSTOL; the retry is printed.
+    """
     for key, value in params.items():
         session.command(f"alterparam {key}={value}")
     session.command("reset")
-    session.command(f"tran {STEP} {stop}", timeout=3600)
+    try:
+        session.command(f"tran {STEP} {stop}", timeout=3600)
+    except spice.SimulationError as error:
+        if "timestep too small" not in str(error):
+            raise
+        print(f"{name}: timestep too small at abstol of the corner, run again at "
+              f"abstol={RETRY_ABSTOL}")
+        session.command("reset")
+        session.command(f"option abstol={RETRY_ABSTOL}")
+        session.command(f"tran {STEP} {stop}", timeout=3600)
+        session.command(f"option abstol={session.abstol}")
     session.command("let diff = v(outp) - v(outn)")
     session.command(f"wrdata {name}.dat diff")
     session.command("let dropp = v(ep) - v(inp)")
@@ -78,7 +100,8 @@ def electrode_current(data, start, stop):
 
     The resistor carries the drop over 51 kOhm and the capacitor the change
     of the drop; both sides' currents are averaged. Returns the mean current
-    and the current that the run's preset assumed (its drop at t = 0).
+    and the current that the run's preset assumed: its drop at t = 0 stands
+    half an edge's jump above the mean drop (benches/settled.inc).
     """
     t = data[:, 0]
     currents = []
@@ -88,7 +111,7 @@ def electrode_current(data, start, stop):
         ends = np.interp([start, stop], t, drop)
         capacitor = C_ELECTRODE * (ends[1] - ends[0]) / (stop - start)
         currents.append(resistor + capacitor)
-    preset = float(np.mean(data[0, 1:])) / R_ELECTRODE
+    preset = float(np.mean(data[0, 1:])) / (R_ELECTRODE + 1 / (4 * fit.FCH * C_ELECTRODE))
     return float(np.mean(currents)), preset
 
 

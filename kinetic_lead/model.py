@@ -55,6 +55,10 @@ FTONE = fit.TONE_FREQ
 R_ELECTRODE = gain_bench.R_ELECTRODE
 C_ELECTRODE = gain_bench.C_ELECTRODE
 
+# the feedback_corner row of the specification: at most 400 Hz at 70 C
+FEEDBACK_LIMIT_HZ = 400.0
+FEEDBACK_TEMP = 70
+
 PRES_FIGURES = ["cin", "cfb", "cdsl", "cint", "rint_gohm", "rfb_chord_gohm"]
 
 
@@ -134,11 +138,53 @@ def transistor_gain(header, netlist, folder, root):
     return gain_db, mean
 
 
+def feedback_corner(rfb, cfb):
+    """High-pass corner of Cfb with Rfb's chord resistance."""
+    return 1 / (2 * math.pi * rfb * cfb)
+
+
+def feedback_check(corner_name, limit_hz, root):
+    """The model's feedback corner at a corner of the limits file, from its own block runs.
+
+    Runs outside the sign-off environment (a fault's own command), so the
+    corner header and the cells come from the project's files. Returns the
+    corner in Hz.
+    """
+    from kinetic_lead import opstart
+    corners, cells, options = opstart.corners(os.path.join(root, "signoff", "channel.toml"))
+    chosen = [corner for corner in corners if corner["name"] == corner_name]
+    if len(chosen) != 1:
+        raise ModelError(f"the limits file has no single corner named {corner_name}")
+    corner = dict(chosen[0], temp=FEEDBACK_TEMP)
+    folder = os.path.join(root, "build", "model_feedback", corner_name)
+    os.makedirs(folder, exist_ok=True)
+    netlist = os.path.join(folder, "cells.spice")
+    with open(netlist, "w") as handle:
+        for cell in cells:
+            handle.write(f".include {os.path.join(root, 'spice', cell + '.spice')}\n")
+    blocks = block_runs(opstart.header(corner, options), netlist, folder, root)
+    return feedback_corner(blocks["rfb"], blocks["cfb"])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kinetic_lead.model")
     parser.add_argument("--blocks-only", action="store_true",
                         help="the model from its block runs, without the transistor gain run")
+    parser.add_argument("--feedback-check", metavar="CORNER",
+                        help="fail when the model's feedback corner at CORNER and 70 C is past "
+                             "the feedback_corner row (the planted model fault's own command)")
     args = parser.parse_args(argv)
+    if args.feedback_check:
+        try:
+            corner = feedback_check(args.feedback_check, FEEDBACK_LIMIT_HZ, os.getcwd())
+        except (ModelError, spice.SimulationError, loop.LoopError, OSError, KeyError) as error:
+            print(f"model: {error}", file=sys.stderr)
+            return 2
+        print(f"model feedback corner {corner:.4g} Hz at {args.feedback_check}, {FEEDBACK_TEMP} C")
+        if corner > FEEDBACK_LIMIT_HZ:
+            print(f"model feedback corner over {FEEDBACK_LIMIT_HZ:.0f} Hz")
+            return 1
+        return 0
     try:
         folder, header, netlist = spice.command_env()
     except spice.SimulationError as error:
@@ -154,6 +200,7 @@ def main(argv=None):
             print(f"{name} = {value:.4f}")
         print(f"loop_gain_100hz = {abs(blocks['loop_gain']):.4g}")
         print(f"rfb_chord_gohm = {blocks['rfb'] / 1e9:.4g}")
+        print(f"feedback_corner_hz = {feedback_corner(blocks['rfb'], blocks['cfb']):.4g}")
         print(f"model_gain_db = {model_db:.4f}")
         print(f"servo_corner_hz = {fs:.4g}")
         # a first-order servo settles from a step as exp(-2 pi fs t)

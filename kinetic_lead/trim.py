@@ -1,22 +1,22 @@
 """Trim of the chopped offset: the ripple bench's command.
 
-At 27 C and 3.3 V, at the corner's process, the channel is run untrimmed and
-at codes -15 and +15; the untrimmed run's output mean must be inside the
-settled window, since a ripple fit on an unsettled channel means nothing. The
-trim DAC adds a current to the folding nodes in proportion to its code, so
-the signed ripple is taken as a line in the code: the code is the line's
-zero through the three runs, rounded and held to the trim range (the spikes'
-fundamental can exceed that range, and the trim then ends at a full code).
-That code is judged at the corner's own conditions.
+The search runs at 27 C and 3.3 V at the corner's own process and mismatch
+sample, in one ngspice process (alterparam keeps the sample's draw). The
+electrode and servo presets are found on the running channel as the gain
+bench finds them, and the untrimmed run at those presets gives the sign of
+the signed 4 kHz ripple. The full code of the opposite sign must cross zero
+(the bracket); where it does not, the spikes' fundamental exceeds the trim
+range and the search ends at that full code. Otherwise successive
+approximation sets the four magnitude bits, keeping each bit while the
+ripple has not crossed zero. The code is then judged at the corner's own
+supply and temperature, after a preset search there.
 
-Each run is fitted in two consecutive windows. With mismatch the spikes at
-the clock edges make the ripple unsteady from window to window, so the
-search takes the mean of the two windows, and the judged figure is the
-larger of the two windows' magnitudes: an unsteady ripple is judged by its
-worse window.
-
-The residual offset after the filter is not computed here: it needs an
-operating point of a lone servo with its fixture, which is not built yet.
+Every judged run must be settled: the mean of outp - outn over each clock
+period within the settled bound, and the signed ripple of three consecutive
+whole clock periods in agreement. The ripple is referred to the input by
+the behavioural model's gain at the corner, from its block runs. The
+residual offset after the filter comes from a lone servo's operating point
+(kinetic_lead.residual).
 """
 
 import argparse
@@ -24,18 +24,23 @@ import os
 import re
 import sys
 
-import numpy as np
-
-from kinetic_lead import fit, spice
+from kinetic_lead import fit, gain, model, residual, spice
 
 FCH = fit.FCH
-GAIN = 100.0
 FULL_CODE = 15
-SEARCH_CODES = (0, -FULL_CODE, FULL_CODE)
-WINDOWS = [(0.5e-3, 1.0e-3), (1.0e-3, 1.5e-3)]
+BITS = (8, 4, 2, 1)
 OFFSET_V = 0.3
 SEARCH_TEMP = 27
 SEARCH_VDD = 3.3
+# three whole clock periods from the first edge
+RUN_STOP = 0.875e-3
+PERIODS = [(0.125e-3 + k * 0.25e-3, 0.375e-3 + k * 0.25e-3) for k in range(3)]
+# the three periods' input-referred ripples must agree within a tenth of
+# the row's limit
+STEADY_V = 0.1e-3
+# a positive code raises the signed ripple (seen on the typical corner's
+# search: code +15 moves it up)
+POLARITY = 1
 
 
 class TrimError(RuntimeError):
@@ -50,65 +55,54 @@ def header_at(text, temp, vdd):
     return re.sub(r"^\.param\s+vdd\s*=.*$", f".param vdd={vdd}", text, flags=re.M)
 
 
-def deck(header, netlist, root, code, stop, data):
-    """A short transient of the running channel with no tone, writing outp - outn."""
-    include = lambda path: f".include {os.path.join(root, path)}"
-    return "\n".join([
-        f"ripple step, trim {code}",
-        header,
-        f".include {netlist}",
-        f".param voff={OFFSET_V} amp=0 ftone=100 trim={code} held=0 acin=0 ramp=0",
-        include("benches/servo_dc.inc"),
-        include("spice/channel.spice"),
-        include("benches/channel.inc"),
-        include("benches/settled.inc"),
-        ".save v(outp) v(outn)",
-        ".control",
-        "set numdgt=16",
-        f"tran 0.5u {stop}",
-        "let diff = v(outp) - v(outn)",
-        "set wr_singlescale",
-        f"wrdata {data} diff",
-        ".endc",
-        ".end",
-        ""])
+def period_ripples(t, y):
+    """Signed fundamental (V at the output) of each of the three clock periods."""
+    return [fit.fit_ripple(t, y, FCH, 0.0, start, stop)["signed"] for start, stop in PERIODS]
 
 
-def read_columns(path, count):
-    if not os.path.exists(path):
-        raise TrimError(f"{path}: no waveform written")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise TrimError(f"{path}: garbled waveform ({error})")
-    if data.shape[1] != count + 1 or len(data) < 100:
-        raise TrimError(f"{path}: expected time and {count} columns")
-    return data
+def judged_ripple(t, y, referral, label):
+    """Input-referred signed ripple of a settled, steady run."""
+    fit.settled_mean(t, y, PERIODS[0][0], PERIODS[-1][1], 1 / FCH)
+    periods = [value / referral for value in period_ripples(t, y)]
+    spread = max(periods) - min(periods)
+    if spread > STEADY_V:
+        raise TrimError(f"{label}: the three clock periods' ripples ("
+                        + ", ".join(f"{value * 1e3:.4f}" for value in periods)
+                        + f" mV at the input) differ by more than {STEADY_V * 1e3:.2f} mV")
+    return fit.fit_ripple(t, y, FCH, 0.0, PERIODS[0][0], PERIODS[-1][1])["signed"] / referral
 
 
-def window_ripples(time, diff):
-    """Input-referred signed ripple in each window."""
-    return [fit.fit_ripple(time, diff, FCH, 0.0, start, stop)["signed"] / GAIN
-            for start, stop in WINDOWS]
+def crossed(value, untrimmed):
+    return value == 0 or (value > 0) != (untrimmed > 0)
 
 
-def trim_code(ripple):
-    """The code at the zero of the line through (code, signed ripple), in range.
+def successive_approximation(untrimmed, measure):
+    """The trim code from the untrimmed signed ripple and a measure(code).
 
-    ripple maps each searched code to its signed ripple (the mean of its
-    windows). Returns the code and how it was found.
+    Returns the code, how it was found and every code measured with its
+    ripple.
     """
-    codes = sorted(ripple)
-    if len(codes) < 2:
-        raise TrimError("a line needs two codes")
-    slope, intercept = np.polyfit(codes, [ripple[code] for code in codes], 1)
-    if slope == 0:
-        raise TrimError("the ripple does not move with the trim code")
-    zero = -intercept / slope
-    if abs(zero) > FULL_CODE + 0.5:
-        code = FULL_CODE if zero > 0 else -FULL_CODE
-        return code, f"full code: the line's zero at {zero:.1f} lies outside the trim range"
-    return int(round(zero)), f"zero of the line at {zero:.2f}"
+    if untrimmed == 0:
+        return 0, "untrimmed ripple is zero", {0: 0.0}
+    sign = -POLARITY if untrimmed > 0 else POLARITY
+    tried = {0: untrimmed}
+    tried[sign * FULL_CODE] = measure(sign * FULL_CODE)
+    if not crossed(tried[sign * FULL_CODE], untrimmed):
+        return sign * FULL_CODE, "full code: the bracket does not cross zero", tried
+    magnitude = 0
+    for bit in BITS:
+        code = sign * (magnitude + bit)
+        if code not in tried:
+            tried[code] = measure(code)
+        if not crossed(tried[code], untrimmed):
+            magnitude += bit
+    return sign * magnitude, "successive approximation", tried
+
+
+def model_gain(header, netlist, folder, root):
+    blocks = model.block_runs(header, netlist, os.path.join(folder, "model"), root)
+    ratio, _ = model.channel_gain(blocks)
+    return ratio
 
 
 def main(argv=None):
@@ -120,43 +114,57 @@ def main(argv=None):
         print(f"trim: {error}", file=sys.stderr)
         return 2
     root = os.getcwd()
-    stop = WINDOWS[-1][1]
+    offset = {"voff": OFFSET_V}
 
-    def simulate(name, text_header, code):
-        spice.run(deck(text_header, netlist, root, code, stop, name + ".dat"), name, folder,
-                  root=root)
-        return read_columns(os.path.join(folder, name + ".dat"), 1)
+    def run(session, code, correction, dielec, name):
+        params = dict(offset, amp=0, trim=code, dvservo=correction, dielec=dielec)
+        t, y, _ = gain.transient(session, RUN_STOP, name, params)
+        return t, y
 
     try:
+        referral = model_gain(header, netlist, folder, root)
+        print(f"referral_gain = {referral:.3f}")
         search_header = header_at(header, SEARCH_TEMP, SEARCH_VDD)
-        searched = {}
-        for code in SEARCH_CODES:
-            data = simulate(f"search_{code:+d}", search_header, code)
-            if code == 0:
-                # a ripple fit on an unsettled channel means nothing
-                fit.settled_mean(data[:, 0], data[:, 1], WINDOWS[0][0], WINDOWS[-1][1], 1 / FCH)
-            windows = window_ripples(data[:, 0], data[:, 1])
-            searched[code] = windows
-            print(f"search code {code:+d}: signed ripple " +
-                  " and ".join(f"{value * 1e3:.5f}" for value in windows) + " mV")
-        code, how = trim_code({code: float(np.mean(values)) for code, values in searched.items()})
+        with gain.open_session(search_header, netlist, root, os.path.join(folder, "search"),
+                               dict(offset)) as session:
+            correction, dielec, _, _ = gain.find_preset(session, offset)
+            untrimmed = judged_ripple(*run(session, 0, correction, dielec, "code_0"), referral,
+                                      "untrimmed")
+
+            def measure(code):
+                name = f"code_{code:+d}"
+                value = judged_ripple(*run(session, code, correction, dielec, name), referral,
+                                      name)
+                print(f"search code {code:+d}: {value * 1e3:.5f} mV")
+                return value
+
+            code, how, tried = successive_approximation(untrimmed, measure)
         print(f"search: {how}, code {code:+d}")
-        if search_header == header and code in searched:
-            # the corner's conditions are the search's, and this code's deck
-            # has run: ngspice gives the same waveform again
-            print("corner: the search's own run at this code")
-            trimmed = searched[code]
+        if search_header == header:
+            trimmed = tried[code]
         else:
-            data = simulate("corner", header, code)
-            trimmed = window_ripples(data[:, 0], data[:, 1])
-        print("corner: signed ripple " + " and ".join(f"{value * 1e3:.5f}" for value in trimmed)
-              + " mV")
-    except (TrimError, fit.FitError, spice.SimulationError) as error:
+            with gain.open_session(header, netlist, root, os.path.join(folder, "corner"),
+                                   dict(offset, trim=code)) as session:
+                correction, dielec, _, _ = gain.find_preset(session, dict(offset, trim=code))
+                trimmed = judged_ripple(*run(session, code, correction, dielec, "judged"),
+                                        referral, "judged")
+    except (TrimError, gain.GainError, model.ModelError, fit.FitError,
+            spice.SimulationError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
 
-    print(f"ripple_untrimmed_mv = {max(abs(v) for v in searched[0]) * 1e3:.5f}")
-    print(f"ripple_mv = {max(abs(v) for v in trimmed) * 1e3:.5f}")
+    # the residual offset is a stretch row: a refused measurement leaves its
+    # figure out, which fails that row alone, and the ripple figures stand
+    try:
+        residual_uv = residual.residual_uv(header, netlist, os.path.join(folder, "residual"),
+                                           root)
+        print(f"residual_uv = {residual_uv:.4f}")
+    except (residual.ResidualError, spice.SimulationError) as error:
+        print(f"residual: refused: {error}")
+
+    print(f"ripple_signed_mv = {trimmed * 1e3:.5f}")
+    print(f"ripple_untrimmed_mv = {abs(untrimmed) * 1e3:.5f}")
+    print(f"ripple_mv = {abs(trimmed) * 1e3:.5f}")
     print(f"trim_code = {code}")
     return 0
 

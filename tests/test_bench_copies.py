@@ -88,7 +88,8 @@ def test_python_tone_and_clock_match_the_decks():
     assert float(params["ftone"]) == fit.TONE_FREQ
     assert params["dvservo"] == "0"
     with open(os.path.join(ROOT, "benches", "preset.inc")) as handle:
-        assert ".param fch=4k " in handle.read() and fit.FCH == 4000.0
+        text = handle.read()
+    assert ".param fch=4k relec=51k celec=47n\n" in text and fit.FCH == 4000.0
     electrodes = [line for line in devices("benches/channel.inc") if line[:3] in ("rep", "cep")]
     assert electrodes == ["rep ep inp 51k", "cep ep inp 47n"]
     assert (model.R_ELECTRODE, model.C_ELECTRODE) == (51e3, 47e-9)

@@ -8,14 +8,15 @@ def relaxing(drawn, assumed, stop=0.5e-3):
     # each 47 nF relaxes from the preset's drop towards the drawn current's
     t = np.linspace(0, stop, 2001)
     tau = gain.R_ELECTRODE * gain.C_ELECTRODE
-    final, start = drawn * gain.R_ELECTRODE, assumed * gain.R_ELECTRODE
+    final = drawn * gain.R_ELECTRODE
+    start = assumed * (gain.R_ELECTRODE + 1 / (4 * gain.fit.FCH * gain.C_ELECTRODE))
     drop = final + (start - final) * np.exp(-t / tau)
     return np.column_stack([t, drop, drop])
 
 
 def test_electrode_current_from_a_relaxing_drop():
     drawn, assumed = gain.electrode_current(relaxing(50e-9, 48e-9), 0.25e-3, 0.5e-3)
-    assert drawn == pytest.approx(50e-9, rel=1e-4)
+    assert drawn == pytest.approx(50e-9, rel=2e-3)
     assert assumed == pytest.approx(48e-9, rel=1e-9)
 
 
