@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel plan was reviewed before design work by reading the specification and the plan and working concrete cases through them. The table keeps each fault that was shown, with its fix and the test or run that covers it. A second review added cases 10 to 15, which changed the servo and its benches.
+The channel plan was reviewed before design work by reading the specification and the plan and working concrete cases through them. The table keeps each fault that was shown, with its fix and the test or run that covers it. A second review added cases 10 to 15, which changed the servo and its benches. A third review, of the channel as it first ran, added cases 16 to 27.
 
 .. list-table::
    :header-rows: 1
@@ -86,4 +86,64 @@ The channel plan was reviewed before design work by reading the specification an
      - Residual offset. A 10 uV residual drives 6 fA through Rint and a drift below ngspice's default tolerances, so a drift method reports solver tolerance.
      - moderate
      - residual_uv comes from an operating point of a lone servo with the fixture: the input at which the fixture carries no current.
-     - not built yet; the drift method is removed from the trim search (``signoff/pending``)
+     - ``kinetic_lead/residual.py`` and ``benches/residual.sp``, called by the ripple bench; ``tests/test_residual.py``. At the slow corner the fixture current does not resolve 10 uV and the measurement refuses (``signoff/pending``)
+   * - 16
+     - Every transient that starts settled. The bench pinned the OTA's inputs, outputs and Cfb's feedback side and held the inputs by switches while the clock ran, which stored a charge on Cfb in the chopped domain that decays only through Rfb Cfb.
+     - serious
+     - Transients start from the held-chopper operating point, with nodesets per corner at 0, 300 and 500 mV and ``.ic`` on the electrodes alone. The hold switches are gone, and the pins live only in the nodeset generator's own deck.
+     - ``benches/settled.inc``, ``kinetic_lead/opstart.py``; the gain bench's clock-period means agree within 5 mV across its 10 ms fit. The 50 ms steadiness run is recorded in ``runs/steady.md`` where it finished.
+   * - 17
+     - Gain, offset500, model and ripple benches. The servo preset came from a formula whose error reaches the output 25 times over, and the settled-mean bound of 50 mV let the bench set up to 0.3 dB of the gain.
+     - serious
+     - The electrode current and the servo preset are found on the running channel (a measured current and a secant of two short runs), and the bound is 5 mV on every clock period of the fit.
+     - ``kinetic_lead/gain.py``; ``tests/test_gain.py``, ``tests/test_fit.py``; mean_mv of the gain bench -0.26 mV at typical, -1.79 mV at fast (commit e82bb40).
+   * - 18
+     - Every edge with electrode offset. Cdsl draws about 6 pC a side at each edge from the servo output, which drooped by 43 % and put 0.9 to 1.0 V on the output.
+     - serious
+     - A 40 pF reservoir across the servo outputs and an output stage four times as wide.
+     - spike bench: droop 12.2 % and 141 mV across Rfb at 300 mV, typical; gain at fast 39.874 dB (commit e82bb40).
+   * - 19
+     - Ripple row. The ripple was referred by a fixed 100, the trim was a line, the bracket check was gone, and only the untrimmed run was checked for settling.
+     - serious
+     - Successive approximation with the bracket, referral by the model's gain at the corner from its block runs, and the settled checks on every judged run.
+     - ``kinetic_lead/trim.py``, ``tests/test_trim.py``; ripple bench.
+   * - 20
+     - Every schematic run. No leaf carried an estimated wire load.
+     - serious
+     - Named estimated capacitors in clkgen, bias, lpf, servo and the channel, each with the length it assumes. The drawn ota, chopper and trimdac carry none, because they are simulated extracted.
+     - gain and ripple rows; ``spice/*.spice``.
+   * - 21
+     - Servo corner over corners. Rint of self-biased pseudo-resistors spans four decades, 0.00013 Hz at slow and 0 C to 1.44 Hz at fast and 70 C.
+     - moderate
+     - Rint's units take their gate bias from a replica fed by a small current.
+     - not built in the product yet; the stretch row servo_corner is in ``signoff/pending`` with its figures.
+   * - 22
+     - The gain bench's waveform at typical carried 122 mV at 4 kHz and a second harmonic at -18 dBc while the gain row passed.
+     - moderate
+     - The gain bench prints hd2_dbc and fch_mv from the same fit.
+     - gain bench: -69.4 dBc and 16.8 mV at typical, -58.9 dBc and 2.09 mV at fast (commit e82bb40).
+   * - 23
+     - Records. The trim DAC's density reason and the README's LSB were stale, the model fault was a pytest and ota_servo gave no reasons for its sizes.
+     - moderate
+     - The DAC bench uses the main input pair as built, the model fault is a ``[[fault]]`` with its own command, and ota_servo carries its reasons.
+     - ``benches/blocks/trimdac_codes.sp`` (LSB 0.183 mV at typical); ``signoff/channel.toml``; ``spice/ota_servo.spice``.
+   * - 24
+     - CI with the core extracted. A channel transient costs about 2.5 CPU-minutes per millisecond, and the planned runs would take well over an hour.
+     - serious
+     - One 10 ms tone period for the gain, short preset runs in the same ngspice process, the ripple's codes in one process per sample, and referral by the model's gain.
+     - ``runs/ci.md``.
+   * - 25
+     - 500 mV at fast, 70 C. With its well on the feedback end Rfb conducted one-sidedly under a downward spike.
+     - serious
+     - Rfb's well sits on the unit's middle node; the unit then saturates near 9.8 pA at fast and 70 C up to 800 mV. The spike is judged by a row of the project's own at 300 and 500 mV.
+     - spike row (``signoff/channel.toml``): 141.5 and 235.9 mV at typical; the spike left with a stiff servo output was not traced.
+   * - 26
+     - Case 21's figures came from a lone copy of the chain, and the copy test only counted its units.
+     - serious
+     - Rint and the servo corner are to be measured on the channel's own servo with its bias block.
+     - not built with the replica yet (``signoff/pending``).
+   * - 27
+     - The model fault moved the servo corner only while Rint is self-biased.
+     - moderate
+     - The fault is judged on the model's feedback corner from Rfb's chord at fast and 70 C.
+     - ``[[fault]]`` pres_thin_oxide: 100.7 Hz for the product, 2016 Hz with the fault, against 400 Hz.

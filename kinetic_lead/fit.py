@@ -97,16 +97,19 @@ def fit_tone(t, y, freq, start, stop, others=()):
             "others": [math.hypot(coef[2 + 2 * k], coef[3 + 2 * k]) for k in range(len(others))]}
 
 
-def fit_ripple(t, y, fch, edge, start, stop):
+def fit_ripple(t, y, fch, edge, start, stop, drift=True):
     """Signed fundamental of the chopping ripple.
 
     The sign is that of the component in phase with a square wave that is high
-    from a phase-1 edge at time edge for half a period.
+    from a phase-1 edge at time edge for half a period. Over a single period a
+    drift term takes part of the fundamental, so drift=False leaves it out.
     """
     tw, yw = _window(np.asarray(t, float), np.asarray(y, float), start, stop, 1 / fch)
     omega = 2 * math.pi * fch
-    basis = np.column_stack([np.sin(omega * (tw - edge)), np.cos(omega * (tw - edge)),
-                             np.ones_like(tw), tw - (start + stop) / 2])
+    columns = [np.sin(omega * (tw - edge)), np.cos(omega * (tw - edge)), np.ones_like(tw)]
+    if drift:
+        columns.append(tw - (start + stop) / 2)
+    basis = np.column_stack(columns)
     root = np.sqrt(_weights(tw))
     coef, *_ = np.linalg.lstsq(basis * root[:, None], yw * root, rcond=None)
     return {"signed": coef[0], "quadrature": coef[1], "offset": coef[2]}

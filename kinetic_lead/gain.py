@@ -25,9 +25,11 @@ PRESET_WINDOW = (0.25e-3, 0.75e-3)
 # differential step of the servo preset: about 50 mV at the output
 PRESET_STEP = 2e-3
 STEP = "0.5u"
-# some mismatch samples stop at a clock edge with 'timestep too small' at
-# abstol 1e-13 and pass at 1e-12 (doc/failures.rst)
-RETRY_ABSTOL = "1e-12"
+# some runs stop at a clock edge with 'timestep too small', and whether they
+# do changes with the tolerances and even with the runs before them in the
+# process (doc/failures.rst); the spike bench gives the same figures at
+# reltol 1e-3 as at 1e-4
+RETRIES = ["abstol=1e-12", "reltol=1e-3", "abstol=1e-12 reltol=1e-3"]
 ELECTRODE_RUN = 0.5e-3
 # whole clock periods from mid-phase to mid-phase, clear of the edges' jumps
 ELECTRODE_WINDOW = (0.1875e-3, 0.4375e-3)
@@ -43,9 +45,12 @@ class GainError(RuntimeError):
 def open_session(header, netlist, root, folder, params):
     text = spice.bench_deck(os.path.join(root, DECK), header, netlist, params)
     session = spice.Session(text, "channel", folder, root=root)
-    found = re.findall(r"\babstol=(\S+)", header)
-    # the corner's own tolerance, restored after a retry (options outlive reset)
-    session.abstol = found[-1] if found else "1e-12"
+    # the corner's own tolerances, restored after a retry (options outlive reset)
+    tolerances = []
+    for key, default in (("abstol", "1e-12"), ("reltol", "1e-3")):
+        found = re.findall(rf"\b{key}=(\S+)", header)
+        tolerances.append(f"{key}={found[-1] if found else default}")
+    session.tolerances = " ".join(tolerances)
     session.command("set numdgt=16")
     session.command("set wr_singlescale")
     return session
@@ -54,23 +59,26 @@ def open_session(header, netlist, root, folder, params):
 def transient(session, stop, name, params):
     """One run at the given parameters; returns time, outp - outn and the log.
 
-    A run that stops on 'timestep too small' at a clock edge is run once
-    more with the current tolerance at RETRY_ABSTOL; the retry is printed.
+    A run that stops on 'timestep too small' at a clock edge is run again
+    with the tolerances of RETRIES in turn; each retry is printed.
     """
     for key, value in params.items():
         session.command(f"alterparam {key}={value}")
     session.command("reset")
-    try:
-        session.command(f"tran {STEP} {stop}", timeout=3600)
-    except spice.SimulationError as error:
-        if "timestep too small" not in str(error):
-            raise
-        print(f"{name}: timestep too small at abstol of the corner, run again at "
-              f"abstol={RETRY_ABSTOL}")
-        session.command("reset")
-        session.command(f"option abstol={RETRY_ABSTOL}")
-        session.command(f"tran {STEP} {stop}", timeout=3600)
-        session.command(f"option abstol={session.abstol}")
+    for attempt, options in enumerate([None] + RETRIES):
+        if options:
+            print(f"{name}: timestep too small, run again with {options}")
+            session.command("reset")
+            session.command(f"option {options}")
+        try:
+            session.command(f"tran {STEP} {stop}", timeout=3600)
+            break
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error) or attempt == len(RETRIES):
+                raise
+        finally:
+            if options:
+                session.command(f"option {session.tolerances}")
     session.command("let diff = v(outp) - v(outn)")
     session.command(f"wrdata {name}.dat diff")
     session.command("let dropp = v(ep) - v(inp)")

@@ -21,9 +21,10 @@ def _pyplot():
     return plt
 
 
-def gain_plot(path, out, label, amplitude=1e-3, freq=100.0, start=2e-3, stop=12e-3):
+def gain_plot(path, out, label, amplitude=fit.TONE_AMPLITUDE, freq=fit.TONE_FREQ,
+              start=fit.TONE_WINDOW[0], stop=fit.TONE_WINDOW[1]):
     t, y = fit.read_wrdata(path)
-    result = fit.fit_tone(t, y, freq, start, stop)
+    result = fit.fit_tone(t, y, freq, start, stop, others=(2 * freq, fit.FCH))
     gain_db = 20 * math.log10(result["amplitude"] / amplitude)
     keep = (t >= start) & (t <= stop)
     plt = _pyplot()

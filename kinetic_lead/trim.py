@@ -57,7 +57,8 @@ def header_at(text, temp, vdd):
 
 def period_ripples(t, y):
     """Signed fundamental (V at the output) of each of the three clock periods."""
-    return [fit.fit_ripple(t, y, FCH, 0.0, start, stop)["signed"] for start, stop in PERIODS]
+    return [fit.fit_ripple(t, y, FCH, 0.0, start, stop, drift=False)["signed"]
+            for start, stop in PERIODS]
 
 
 def judged_ripple(t, y, referral, label):

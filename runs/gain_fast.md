@@ -79,3 +79,22 @@ corner, whose 2.4 ms electrode relaxation moved the output's mean by tens
 of millivolts within a run (the -64.7 mV at slow). The reservoir was not run
 again: the row has had its three attempts and stays pending until the rest
 of the specification is built.
+
+## Against the settled start, with the servo drive repaired
+
+The three attempts above ran on the old start (pinned nodes and held OTA
+inputs, a formula preset). Run again on the settled start of commit
+e82bb40: the held-chopper operating point, the electrode current and the
+servo preset found on the running channel, one 10 ms fit, and the drawn
+ota, chopper and trimdac extracted. Command: `signoff sim
+signoff/channel.toml gain --corner fast` (and `--corner typical`).
+
+| channel | gain at fast | mean | second harmonic | 4 kHz component |
+|---|---|---|---|---|
+| product: servo output stage 4x, 40 pF across the servo outputs, Rfb well on its middle node | 39.8736 dB | -1.791 mV | -58.86 dBc | 2.093 mV |
+| the same at typical | 39.8745 dB | -0.258 mV | -69.39 dBc | 16.809 mV |
+
+The row is met at fast. Attempts 1 and 2 (the probes and the reservoirs to
+ground) are not repeated: attempt 3's differential reservoir is now in the
+product, with the output stage four times as wide, where attempt 3 had the
+first cut's stage and gave 39.667 dB at fast.
