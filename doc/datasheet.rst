@@ -7,8 +7,9 @@ amplifies by Cin/Cfb = 100 and demodulates inside its folded cascode, and
 the output leaves through a 500 Hz RC filter. A servo integrates the filtered
 output on Rint and Cint and returns it through a chopper and 5 pF (Cdsl), so
 that up to 500 mV of electrode offset never reaches the OTA. A 5-bit trim DAC
-into the OTA's folding nodes nulls its chopped offset. The channel is not
-signed off. The figures with their runs are in the README's results table,
+into the OTA's folding nodes nulls its chopped offset. The servo output
+carries a 40 pF reservoir, which supplies the charge that Cdsl swaps at every
+clock edge. The channel is not signed off. The figures with their runs are in the README's results table,
 and what is still open is in ``signoff/pending``.
 
 Operating conditions
@@ -39,7 +40,8 @@ Operating conditions
      - bcs
 
 The channel takes a 1 uA reference current and a full-swing 4 kHz clock, and
-draws 61.8 uA at typical with the clock running.
+draws 70.9 uA at typical with the clock running (idd bench, extracted core,
+commit e82bb40).
 
 Curves
 ------
@@ -47,9 +49,10 @@ Curves
 .. figure:: img/gain_typical.png
 
    Output of the gain bench at the typical corner, 1 mV at 100 Hz on 300 mV
-   of electrode offset, with the fitted tone. The spikes at the clock edges
-   appear only with electrode offset (see the gain record for the fast
-   corner in ``runs/``).
+   of electrode offset, with the fitted tone (extracted core, commit
+   e82bb40). The narrow spikes at the clock edges, up to +376 and -178 mV on
+   outp - outn, appear only with electrode offset; the fit carries the
+   second harmonic and the 4 kHz component as terms of their own.
 
 .. figure:: img/pm_main_typical.png
 
@@ -60,6 +63,48 @@ Curves
 
 Both figures are drawn by ``python3 -m kinetic_lead.plots`` from the files
 that the gain and pm_main benches wrote in the run named in their titles.
+
+Layout
+------
+
+The main OTA, the unit chopper and the trim DAC are drawn by one gdstk
+script each (``layout/``) from the PDK's PCells. Each passes the PDK's
+KLayout DRC with no error and an LVS match, and holds one row of its own on
+its extracted netlist (``signoff/ota.toml``, ``chopper.toml``,
+``trimdac.toml``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Row on the extracted netlist (typical / slow / fast)
+   * - ota
+     - 55647 um2
+     - differential margin 89.90 / 89.87 / 89.93 deg (at least 55)
+   * - chopper
+     - 69.4 um2
+     - on-resistance 6.86 / 9.77 / 5.07 kOhm (at most 15)
+   * - trimdac
+     - 23797 um2
+     - LSB 27.45 / 31.56 / 22.84 nA (15 to 52)
+
+.. figure:: img/ota_layout.png
+
+   Main OTA: one PMOS row with the common-centroid input pair (ABBA, a
+   dummy at each end), the loads and the CMFB pairs, one NMOS row with the
+   interdigitated sinks, and the four Miller capacitors below.
+
+.. figure:: img/chopper_layout.png
+
+   Unit chopper: the straight gates of phase 1 and the crossed gates of
+   phase 2 as mirror images about the horizontal centre line.
+
+.. figure:: img/trimdac_layout.png
+
+   Trim DAC: the fifteen unit sources and the reference in a
+   common-centroid row with a dummy at each end, above the auxiliary pair's
+   two ten-finger strings.
 
 Behavioural model
 -----------------

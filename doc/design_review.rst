@@ -116,7 +116,7 @@ The channel plan was reviewed before design work by reading the specification an
      - Servo corner over corners. Rint of self-biased pseudo-resistors spans four decades, 0.00013 Hz at slow and 0 C to 1.44 Hz at fast and 70 C.
      - moderate
      - Rint's units take their gate bias from a replica fed by a small current.
-     - not built in the product yet; the stretch row servo_corner is in ``signoff/pending`` with its figures.
+     - attempt 1 (a 1 nA replica of 1024 units) held the corner at 0.134 to 0.192 Hz but stopped the slow corner's transients, so it is not in the product (``runs/rint_replica.md``); the stretch row servo_corner is in ``signoff/pending``.
    * - 22
      - The gain bench's waveform at typical carried 122 mV at 4 kHz and a second harmonic at -18 dBc while the gain row passed.
      - moderate
@@ -141,7 +141,7 @@ The channel plan was reviewed before design work by reading the specification an
      - Case 21's figures came from a lone copy of the chain, and the copy test only counted its units.
      - serious
      - Rint and the servo corner are to be measured on the channel's own servo with its bias block.
-     - not built with the replica yet (``signoff/pending``).
+     - attempt 1 measured Rint on the channel's own servo (``runs/rint_replica.md``); the product's pres bench still uses a lone chain (``signoff/pending``).
    * - 27
      - The model fault moved the servo corner only while Rint is self-biased.
      - moderate

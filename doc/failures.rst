@@ -369,3 +369,34 @@ output by 12 mV.
 *Fix:* the electrode preset is the post-edge value, I (R + 1/(4 fch C)),
 and the run's measured chopper current corrects I. The short runs' period
 means then agree within 0.5 mV.
+
+Runs stopped at a clock edge
+----------------------------
+
+*Seen:* on a mismatch sample at typical, the ripple search's run at code
+-15 stopped at the first clock edge (125.003 us) with 'timestep too small',
+at a different node each time (ibias, a filter node, the bias mirror). The
+same deck run alone stopped there too at abstol 1e-12, while another
+sample's run at abstol 1e-13 passed alone and failed at 1e-12.
+
+*Cause:* not traced. Whether a run passes the edge changes with the
+tolerances and with the runs before it in the same ngspice process.
+
+*Fix of the bench:* a run that stops on 'timestep too small' is run once
+more at abstol 1e-12, then at reltol 1e-3, then at both, and each retry is
+printed. The spike bench gives the same figures at reltol 1e-3 as at 1e-4
+(141.39 against 141.22 mV, 12.26 against 12.24 %), and the retried sample
+gave 0.192 mV of ripple.
+
+Replica-biased Rint broke the slow corner's start
+-------------------------------------------------
+
+*Seen:* with Rint's gates on a 1 nA replica, every 300 mV transient at the
+slow corner stopped at its first clock edge, and the pm_servo operating
+point failed at typical and fast.
+
+*Cause:* not traced; without the replica the same benches run
+(``runs/rint_replica.md``).
+
+*Fix:* none yet. The replica is not in the product and the stretch row's
+servo corner at fast stays in ``signoff/pending``.
