@@ -41,3 +41,8 @@ opstart:
 # each block's shortest bench at the crossings of the ranges (outside CI)
 crossings:
 	$(PYTHON) -m kinetic_lead.crossings
+
+# the ripple bench on 50 mismatch samples at typical (outside CI); the
+# table by sample is in build/ripple50/spec/values.csv
+ripple50:
+	signoff sim $(CONFIG) ripple --corner typical --samples 50 --out build/ripple50

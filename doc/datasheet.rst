@@ -119,11 +119,11 @@ across Cfb and Rfb, tanh(h/2)/(h/2) with h = 1/(2 fch Rfb Cfb), where Rfb
 is the pseudo-resistor's chord resistance at the tone's peak (50 mV a
 side). Its quantities come from block runs at the corner: the pres bench
 (lone capacitors, Rint chain and Rfb units) and the pm_main bench (loop
-gain at 100 Hz). The model bench compares it with a 12 ms transistor gain
-run, the gain bench's own deck. It leaves out the spikes at the clock edges,
+gain at 100 Hz). The model bench compares it with the transistor gain
+run of the gain bench (two short preset runs and one 10 ms fit). It leaves out the spikes at the clock edges,
 the trim DAC's effect on gain and the servo OTA's offset.
 
-.. list-table:: Model bench in the CI run of commit f9660a9
+.. list-table:: Model bench in the CI run of commit af30a11 (extracted core)
    :header-rows: 1
 
    * - Corner
@@ -131,31 +131,27 @@ the trim DAC's effect on gain and the servo OTA's offset.
      - Transistor gain
      - Difference (at most 0.2 dB)
      - Servo corner
-     - Servo settling to 1 %
    * - typical (27 C)
-     - 39.945 dB
-     - 39.675 dB
-     - 0.270 dB, missed
-     - 0.0114 Hz
-     - 64 s
+     - 39.882 dB
+     - 39.875 dB
+     - 0.0075 dB
+     - 0.0113 Hz
    * - slow (0 C)
-     - 39.947 dB
-     - 39.892 dB
-     - 0.055 dB
+     - 39.890 dB
+     - 39.880 dB
+     - 0.0095 dB
      - 0.00013 Hz
-     - 5700 s
    * - fast (70 C)
-     - 39.947 dB
-     - 34.215 dB
-     - 5.73 dB, missed
-     - 1.44 Hz
-     - 0.51 s
+     - 39.922 dB
+     - 39.874 dB
+     - 0.049 dB
+     - 1.43 Hz
 
-A run before commit 93fcb3c, whose settled-state preset used nominal
-capacitors, gave 39.818 dB on transistors at typical and 0.127 dB of
-difference; ``runs/model.md`` lists the terms. The servo's corner falls
-by four decades from the fast corner to the slow one with the
-pseudo-resistors' leakage, so after power-up at 0 C on the slow process the
-output takes about an hour and a half to settle to 1 % of an electrode
-offset step; at the fast corner the corner is above the stretch row's
+The model agrees within 0.05 dB at every corner since the transistor runs
+start settled and the servo output holds through the clock edges (0.27 and
+5.73 dB at typical and fast in the CI run of commit f9660a9). The servo's
+corner still falls by four decades from the fast corner to the slow one with
+the pseudo-resistors' leakage, so after power-up at 0 C on the slow process
+the output takes about an hour and a half to settle to 1 % of an electrode
+offset step, and at the fast corner the corner is above the stretch row's
 0.5 Hz.

@@ -23,7 +23,10 @@ Only a `signoff run` whose last line is SIGNOFF PASS signs the channel off. The 
 
 | Figure | Value | Run |
 |---|---|---|
-| Gain, 1 mV at 100 Hz on 300 mV of offset (function_typical, gain: 39.5 to 40.5 dB) | typical 39.874 dB, fast 39.874 dB | `signoff sim ... gain`, extracted, commit e82bb40 |
+| Gain, 1 mV at 100 Hz on 300 mV of offset (function_typical, gain: 39.5 to 40.5 dB) | 39.874 / 39.880 / 39.874 dB | CI run of commit af30a11, extracted (`runs/ci.md`) |
+| Model against transistors (model_gain, at most 0.2 dB) | 0.0075 / 0.0095 / 0.0487 dB (model 39.882 / 39.890 / 39.922 dB) | the same CI run |
+| Gain change at 500 mV against none, slow (offset_500mv, at most 0.5 dB) | 39.882 and 39.873 dB, but the 500 mV run was refused by the 5 mV settled bound (a drift to -12.1 mV), so the row has no figure | the same CI run |
+| Servo corner from the model (servo_corner, stretch, at most 0.5 Hz) | 0.0113 / 0.00013 / 1.43 Hz, unmet at fast | the same CI run |
 | Mean of outp - outn, second harmonic, 4 kHz component of the gain run | typical -0.26 mV, -69.4 dBc, 16.8 mV; fast -1.79 mV, -58.9 dBc, 2.09 mV | the same runs |
 | Voltage across Rfb at the clock edges (spike, project's row, at most 800 mV) | 300 mV offset: 139.7 / 147.9 / 125.5 mV; 500 mV: 233.0 / 214.3 / 217.7 mV (typical / slow / fast) | `signoff sim ... spike`, extracted, commit e82bb40 |
 | Servo output droop at the edges, 300 mV | 12.2 / 12.2 / 12.0 % of its swing | the same runs |
@@ -34,14 +37,14 @@ Only a `signoff run` whose last line is SIGNOFF PASS signs the channel off. The 
 | Rint and the servo corner at 70 C | 155 / 809 / 28.0 GOhm; 0.233 / 0.041 / 1.43 Hz | the same runs |
 | Supply current, clock running (supply_current, at most 100 uA at typical) | 70.9 / 68.9 / 73.6 uA | `signoff sim ... idd`, extracted, commit e82bb40 |
 | Output CM error 500 us after power-up (startup, at most 50 mV) | 23.1 / 29.2 / 19.3 mV | `signoff sim ... startup`, extracted, commit e82bb40 |
-| Ripple after trim, input-referred (ripple, at most 1 mV) | typical, two mismatch samples: 0.133 and 0.192 mV (untrimmed 0.162 and 0.170 mV), both ending at code -15 | `signoff sim ... ripple --samples 2`, extracted, commit e82bb40 with the ripple fit of af30a11 |
+| Ripple after trim, input-referred (ripple, at most 1 mV) | typical 0.094 to 0.192 mV on five of six samples, fast 0.092 to 0.140 mV on four of six, slow none of six; every search ended at code -15 | CI run of commit af30a11, extracted; the table by sample is in `runs/ci.md` |
 | Main OTA alone, DM / CM margin (signoff/ota.toml, at least 55 deg) | 89.90 / 61.0, 89.87 / 62.5, 89.93 / 59.3 deg; 47.2 uA | `signoff run signoff/ota.toml`, extracted, commit bc7a1bb |
 | Unit chopper on-resistance (signoff/chopper.toml, at most 15 kOhm) | 6.86 / 9.77 / 5.07 kOhm | `signoff run signoff/chopper.toml`, extracted, commit bc7a1bb |
 | Trim DAC LSB (signoff/trimdac.toml, 15 to 52 nA) | 27.45 / 31.56 / 22.84 nA; 0.183 / 0.198 / 0.169 mV at the main input pair as built | `signoff run signoff/trimdac.toml`, extracted, commit 4524d40 |
 | Model's feedback corner at fast and 70 C (planted model fault) | 100.7 Hz; 2016 Hz with the fault | `python3 -m kinetic_lead.model --feedback-check fast`, schematics, commit e82bb40 |
 | Crossings of the ranges, each block's shortest bench | no block misses its bar at five crossings | `make crossings`, schematics (`runs/crossings.md`) |
 
-Triples are typical / slow / fast. The CI run's figures, with offset500, the model and the ripple at every corner and sample, are in `runs/ci.md`.
+Triples are typical / slow / fast. The CI run's figures, with the ripple at every corner and sample and where its time went, are in `runs/ci.md`.
 
 ## Tools
 
@@ -60,7 +63,7 @@ The test command, which CI runs after `make tables`:
 
     make check
 
-It runs the pytest cases, then `signoff run` on each configuration in `signoff/`: the three drawn blocks, then the channel. Planted faults: `tests/faults/cmfb_swapped.patch` (the main OTA's CMFB gates swapped) must fail the start-up row; `tests/faults/pres_thin_oxide.patch` (the pseudo-resistor drawn thin-oxide) must push the model's feedback corner past 400 Hz; `tests/faults/chopper_no_well_tie.patch` (the chopper's n-well tap left out) must fail LVS.
+It runs the pytest cases, then `signoff run` on each configuration in `signoff/`: the three drawn blocks, then the channel. Planted faults: `tests/faults/servo_cmfb_swapped.patch` (the servo OTA's CMFB gates swapped) must fail the start-up row; `tests/faults/pres_thin_oxide.patch` (the pseudo-resistor drawn thin-oxide) must push the model's feedback corner past 400 Hz; `tests/faults/chopper_no_well_tie.patch` (the chopper's n-well tap left out) must fail LVS.
 
 ## Ports
 

@@ -1,60 +1,65 @@
 # CI run
 
-`.ci/run` on a clean clone of commit f9660a9 with `../shared` beside it,
-empty HOME, on this machine (8 cores), 2026-12-23. Last line of signoff:
-SIGNOFF OPEN (every failure on `signoff/pending`); exit status 0. The
-commits after it change only the records, the README, the datasheet and the
-failure notes.
+`.ci/run` on a clean clone of commit af30a11 with `../shared` beside it,
+empty HOME, CI=true, on this machine (8 cores), 2026-12-23. Last line:
+SIGNOFF FAIL for the channel, make stopped with exit 2. The drawn blocks'
+configurations ended SIGNOFF PASS. The failures were offset_500mv and
+ripple, which had no figure at some corners or samples, and the planted
+CMFB fault, which no longer reached the channel's simulation (the main OTA
+is simulated from its layout). The commits after it put offset_500mv and
+ripple on the pending list with these figures and move the planted fault
+into the servo OTA; the CI run of the landing commit follows below where it
+was run.
 
 | Measure | This run | Plan's budget |
 |---|---|---|
-| CI wall time | 4618 s (77.0 min) | 30 min |
-| Longest single run | 41 min: offset500 at slow, two 12 ms transients side by side (the gain runs took 34 to 40 min) | 10 min |
-| Total CPU time of the run (user, from `time bash .ci/run`) | 487.5 min | 150 CPU-minutes |
+| CI wall time | 41.2 min | 90 min (aim 30) |
+| Longest single run | the channel's spec check, 2382 s, whose longest runs were the ripple samples at fast and the gain and model runs (about 30 minutes each under load) | 40 min |
+| CPU time of the run (user, from `time bash .ci/run`) | 238.3 min | |
 
-All three exceed the plan's budgets: a 12 ms channel transient with the
-clock running takes 25 to 40 minutes on this machine when it is shared, six
-of them run (gain and model at each corner) besides offset500's two, and the
-ripple bench runs 18 mismatch samples of three or four 1.5 ms transients.
+Where the time went: the three drawn blocks' configurations took under a
+minute together; the channel's spec check took 39.7 minutes, with 18 ripple
+samples, three gain runs, three model runs (each a gain run and its block
+runs), offset500's two sessions at slow and the short benches running side
+by side; the two faults took 40 s.
 
-Figures that signoff judged in this run:
+Figures of the channel (ota, chopper and trimdac extracted, every other
+block from its schematic with estimated wire loads):
 
 | Row | typical | slow | fast |
 |---|---|---|---|
-| function_typical, gain (dB) | 39.6749 (mean 32.700 mV) | 39.8919 (mean 33.539 mV) | 34.2153 (mean -25.431 mV), unmet |
-| offset_500mv (dB) | | 0.0713 (39.9118 at 0 mV, 39.8405 at 500 mV; means -0.080 and 48.627 mV) | |
-| model_gain (dB) | 0.2698 (model 39.9446), unmet | 0.0546 (model 39.9466) | 5.7321 (model 39.9474), unmet |
-| servo_corner, stretch (Hz) | 0.01136 | 0.000129 | 1.44, unmet |
-| noise (uVrms) | 0.59219 | 0.54949 | 0.92773 |
-| pm_main dm / cm (deg) | 89.90 / 62.63 | 89.95 / 64.11 | 89.65 / 60.95 |
-| pm_servo dm / cm (deg) | 80.00 / 79.79 | 79.24 / 82.57 | 81.17 / 75.25 |
-| feedback_corner at 70 C (Hz) | 20.674 | 3.636 | 126.470 |
-| servo corner at 70 C (Hz, printed by pres) | 0.2401 | 0.0468 | 1.4401 |
-| supply_current (uA) | 61.816 | | |
-| startup (mV) | 23.345 | 29.533 | 17.691 |
+| function_typical, gain (dB) | 39.8745 (mean -0.258 mV, -69.4 dBc, 16.8 mV at 4 kHz) | 39.8800 (mean -0.258 mV, -67.9 dBc, 19.4 mV) | 39.8736 (mean -1.791 mV, -58.9 dBc, 2.09 mV) |
+| offset_500mv (dB) | | not measured: 39.882 at 0 mV, 39.873 at 500 mV, the 500 mV run refused by the 5 mV bound (a drift to -12.1 mV) | |
+| model_gain (dB) | 0.0075 (model 39.8820) | 0.0095 (model 39.8895) | 0.0487 (model 39.9223) |
+| servo_corner, stretch (Hz) | 0.01128 | 0.0001264 | 1.431, unmet |
+| noise (uVrms) | 0.592 | 0.549 | 0.953 |
+| pm_main dm / cm (deg) | 90.28 / 61.22 | 90.30 / 62.69 | 90.12 / 59.58 |
+| pm_servo dm / cm (deg) | 90.32 / 80.63 | 90.70 / 83.26 | 90.20 / 76.30 |
+| feedback_corner at 70 C (Hz) | 20.4 | 3.57 | 125.0 |
+| supply_current (uA) | 70.92 | | |
+| startup (mV) | 23.1 | 29.2 | 19.3 |
+| spike, project's row, 300 / 500 mV (mV) | 139.7 / 233.0 | 147.9 / 214.3 | 125.5 / 217.7 |
 
-Ripple, input-referred, after trim (mV; limit 1 mV), by mismatch sample;
-"refused" is a sample whose untrimmed run's mean of outp - outn was over
-the settled bound of 50 mV, so that no ripple was fitted:
+Ripple by sample (input-referred, mV; residual offset in uV; "retries" counts
+the tolerance retries of 'timestep too small'):
 
-| sample | typical | slow | fast |
-|---|---|---|---|
-| 1 | refused (63.4 mV) | refused (65.7 mV) | 6.735 (code +5) |
-| 2 | refused (134.2 mV) | refused (191.6 mV) | 6.924 (code -15) |
-| 3 | 5.028 (code +15) | 2.610 (code -15) | 6.004 (code -5) |
-| 4 | 3.974 (code +15) | 7.940 (code -15) | 4.129 (code +5) |
-| 5 | 1.447 (code -9) | 1.548 (code -9) | 5.739 (code -5) |
-| 6 | 0.477 (code +15; untrimmed 0.179) | refused (50.5 mV) | 0.156 (code 0) |
-
-The residual_offset stretch row has no figure (the ripple bench does not
-print residual_uv). The planted CMFB fault failed the start-up row as
-required.
-
-## Again on commit 71dfc36
-
-`.ci/run` on a clean clone of commit 71dfc36 (the review's mend: the gain
-run's tone, window and clock stated once, with a test), same machine, same
-day: SIGNOFF OPEN, exit status 0, 3668 s wall (61.2 min), 387.6 CPU-minutes
-(user), 54 tests passed. Every judged figure, the ripple by sample and the
-model's terms equal those of the run above; the README's figures name the
-run above.
+| corner | sample | untrimmed | trimmed | code | residual_uv | retries | refused because |
+|---|---|---|---|---|---|---|---|
+| typical | 1 | 0.16234 | 0.13333 | -15 | 1.2891 | 0 |  |
+| typical | 2 | 0.16988 | 0.19191 | -15 | 0.3204 | 1 |  |
+| typical | 3 |  |  |  |  | 0 | a clock period's mean of outp - outn is 3299.96 mV, over 5 mV: the servo or electrode preset is off |
+| typical | 4 | 0.16745 | 0.14695 | -15 | refused | 2 |  |
+| typical | 5 | 0.16823 | 0.09439 | -15 | 1.5852 | 1 |  |
+| typical | 6 | 0.17634 | 0.18346 | -15 | 0.2639 | 1 |  |
+| slow | 1 |  |  |  |  | 0 | channel: 'tran 0.5u 0.00075' failed (operating point failed) |
+| slow | 2 |  |  |  |  | 0 | the output mean moves -1.19e-06 V per V of servo preset, not near cdsl/cfb: the preset search cannot be trusted |
+| slow | 3 |  |  |  |  | 0 | channel: 'tran 0.5u 0.00075' failed (operating point failed) |
+| slow | 4 |  |  |  |  | 1 | channel: 'tran 0.5u 0.0005' failed (operating point failed) |
+| slow | 5 |  |  |  |  | 0 | the output mean moves 2.06e-06 V per V of servo preset, not near cdsl/cfb: the preset search cannot be trusted |
+| slow | 6 |  |  |  |  | 0 | channel: 'tran 0.5u 0.00075' failed (operating point failed) |
+| fast | 1 | 0.13884 | 0.09166 | -15 | 0.2236 | 4 |  |
+| fast | 2 |  |  |  |  | 3 | channel: 'tran 0.5u 0.00075' failed (timestep too small) |
+| fast | 3 | 0.15579 | 0.14006 | -15 | 2.5391 | 1 |  |
+| fast | 4 | 0.14472 | 0.09265 | -15 | 2.0367 | 2 |  |
+| fast | 5 |  |  |  |  | 1 | code_-15: the three clock periods' ripples (0.1177, 0.0601, 0.0134 mV at the input) differ by more than 0.10 mV |
+| fast | 6 | 0.15294 | 0.13159 | -15 | 0.7978 | 0 |  |
