@@ -21,7 +21,7 @@ The channel plan was reviewed before design work by reading the specification an
      - Trim search, typical. The chopped offset settles at the virtual ground through Rfb and reaches the output only as a square wave of plus and minus Vos, so one LSB moves the ripple by microvolts and a search that expects the noise gain runs to a full code.
      - serious
      - Transients start from the operating point with the choppers held, which is the settled chopped state. The search fits two consecutive windows that must agree, requires codes +15 and -15 to bracket the untrimmed ripple and prints a search that ends at a full code.
-     - ``kinetic_lead/trim.py`` and ``tests/test_trim.py``; ripple bench. The 50 ms transient that shows the ripple steady has not been run.
+     - ``kinetic_lead/trim.py`` and ``tests/test_trim.py``; ripple bench; the 50 ms run at typical on a mismatch sample (``runs/steady.md``): the ripple falls from 0.166 to 0.130 mV and the mean moves 0.93 mV, slowly and without a jump.
    * - 3
      - 500 mV offset, servo settled. A chopper at the servo input switches the servo pair's gate capacitance at 4 kHz, a leak of 625 MOhm on summing nodes fed through hundreds of gigaohms, and the integrator's DC gain collapses.
      - serious
@@ -91,7 +91,7 @@ The channel plan was reviewed before design work by reading the specification an
      - Every transient that starts settled. The bench pinned the OTA's inputs, outputs and Cfb's feedback side and held the inputs by switches while the clock ran, which stored a charge on Cfb in the chopped domain that decays only through Rfb Cfb.
      - serious
      - Transients start from the held-chopper operating point, with nodesets per corner at 0, 300 and 500 mV and ``.ic`` on the electrodes alone. The hold switches are gone, and the pins live only in the nodeset generator's own deck.
-     - ``benches/settled.inc``, ``kinetic_lead/opstart.py``; the gain bench's clock-period means agree within 5 mV across its 10 ms fit. The 50 ms steadiness run is recorded in ``runs/steady.md`` where it finished.
+     - ``benches/settled.inc``, ``kinetic_lead/opstart.py``; the gain bench's clock-period means agree within 5 mV across its 10 ms fit. The 50 ms steadiness run is in ``runs/steady.md``.
    * - 17
      - Gain, offset500, model and ripple benches. The servo preset came from a formula whose error reaches the output 25 times over, and the settled-mean bound of 50 mV let the bench set up to 0.3 dB of the gain.
      - serious
