@@ -63,3 +63,21 @@ the tolerance retries of 'timestep too small'):
 | fast | 4 | 0.14472 | 0.09265 | -15 | 2.0367 | 2 |  |
 | fast | 5 |  |  |  |  | 1 | code_-15: the three clock periods' ripples (0.1177, 0.0601, 0.0134 mV at the input) differ by more than 0.10 mV |
 | fast | 6 | 0.15294 | 0.13159 | -15 | 0.7978 | 0 |  |
+
+## CI run of commit f1fb619
+
+`.ci/run` on a clean clone of commit f1fb619 (the pending rows and the
+servo OTA's planted fault added to af30a11), same conditions. Last line of
+the channel: SIGNOFF OPEN (every failure on `signoff/pending`); the three
+drawn blocks SIGNOFF PASS; exit status 0; 76 tests passed.
+
+| Measure | This run |
+|---|---|
+| CI wall time | 2892 s (48.2 min) |
+| Longest single run | the channel's spec check, 2804 s, inside which the ripple samples at fast and the gain and model runs take about 30 minutes each under load |
+| CPU time (user) | 294.8 min |
+
+Every figure equals that of the run of af30a11 above, offset_500mv and
+ripple included (the same refusals); the faults check passed 2 of 2: the
+servo OTA's CMFB slip fails the start-up row, the thin-oxide pseudo-resistor
+moves the model's feedback corner past 400 Hz.
