@@ -3,7 +3,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/channel.toml
 DRAWN := ota chopper trimdac
 
-.PHONY: tables test layout signoff gain check clean opstart crossings ripple50
+.PHONY: tables test layout signoff gain check clean opstart crossings ripple50 model_long plots
 
 tables:
 	$(PYTHON) -m kinetic_lead.gmid --out build/gmid
@@ -46,3 +46,11 @@ crossings:
 # table by sample is in build/ripple50/spec/values.csv
 ripple50:
 	signoff sim $(CONFIG) ripple --corner typical --samples 50 --out build/ripple50
+
+# the model's long records: response from 0.05 Hz to 1 kHz and servo settling
+# at typical, slow and fast, recorded in runs/model_long.md and .json (outside CI)
+model_long: layout
+	rm -rf build/model_long
+	signoff sim $(CONFIG) model_long --corner typical,slow,fast -j 3 --out build/model_long
+	$(PYTHON) -m kinetic_lead.model_long build/model_long --out runs
+	$(PYTHON) -m kinetic_lead.plots --model-long runs/model_long.json --out doc/img

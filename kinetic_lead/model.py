@@ -22,6 +22,7 @@ through Cdsl. At a tone of frequency f:
     fs    = (Cdsl / Cfb) / (2 pi Rint Cint)     servo high-pass corner
     S     = j f / (j f + fs)                    servo high-pass
     G     = G0 |D L S| P
+    F     = 1 / (1 + j f / flpf)                output filter, for the response at fltp
 
 Rfb enters at the amplitude that the tone puts across it: the pseudo-resistor
 is not linear, so its chord resistance at the peak of half the output tone
@@ -29,10 +30,27 @@ is used (each side's Rfb sees half of outp - outn).
 
 The block runs that give these quantities are the project's own benches at
 the corner: the pres bench (lone Cin, Cfb, Cdsl, Cint and Rint chain, and a
-lone Rfb unit's current at the tone's peak), and the pm_main bench (the main
-OTA's loop gain in the channel, choppers held). The transistor gain run is the
+lone Rfb unit's current at the tone's peak), the pm_main bench (the main
+OTA's loop gain in the channel, choppers held), the rint_iv bench (one pres
+unit's DC current) and the filter's block bench (its corner). The transistor
+gain run is the
 gain bench itself. The command prints the model's gain and servo corner, the
 transistor gain and their difference.
+
+Settling over seconds to hours is the servo's own loop. The output DC before
+the filter, clipped at the rails, and the servo output Vs obey
+
+    Vout  = clip((Cin D0 Voff + Cdsl Vs) / Cfb, -VDD, VDD)
+    Cint dVs/dt = -2 Irint(Vout / 2)
+
+where D0 is the electrode divider at DC and Irint the chain's DC current with
+half the differential output across it (each chain runs from a filter output
+to the servo's summing node). A chain of four units carries one unit's
+current at a quarter of its voltage, from the rint_iv bench; beyond the swept
+range the unit is taken as saturated at its last current. Near the settled
+state this is the servo high-pass above, with Rint the chain's small-signal
+resistance. Power-up starts with Vs at zero and the electrode offset
+applied; the step starts from the state settled at zero offset.
 
 Not in the model: the spikes at each clock edge and the charge they move
 through Rfb (see the failure note on the gain at the fast corner), the trim
@@ -60,6 +78,10 @@ FEEDBACK_LIMIT_HZ = 400.0
 FEEDBACK_TEMP = 70
 
 PRES_FIGURES = ["cin", "cfb", "cdsl", "cint", "rint_gohm", "rfb_chord_gohm"]
+RINT_UNITS = 4
+# output DC at which the servo counts as settled: the window that the gain
+# needs, because Rfb conducts steeply beyond it
+SETTLED_OUTPUT_V = 0.05
 
 
 class ModelError(RuntimeError):
@@ -97,21 +119,134 @@ def channel_gain(blocks, freq=FTONE, fch=FCH):
     return gain, terms
 
 
+def response(blocks, freqs, filtered=False):
+    """The model's complex gain over freqs, at outp - outn or, filtered, at fltp - fltn."""
+    freqs = np.asarray(freqs, dtype=float)
+    g0 = blocks["cin"] / blocks["cfb"]
+    rin = 1 / (2 * FCH * blocks["cin"])
+    electrode_z = 1 / (1 / R_ELECTRODE + 2j * np.pi * freqs * C_ELECTRODE)
+    divider = rin / (rin + 2 * electrode_z)
+    loop_gain = loop_gain_curve(blocks, freqs)
+    fs = servo_corner(blocks["cdsl"], blocks["cfb"], blocks["rint"], blocks["cint"])
+    servo = 1j * freqs / (1j * freqs + fs)
+    result = g0 * divider * loop_gain / (1 + loop_gain) * servo * droop(blocks["rfb"], blocks["cfb"])
+    if filtered:
+        result = result / (1 + 1j * freqs / blocks["lpf_corner"])
+    return result
+
+
+def band_corners(freqs, gain):
+    """The -3 dB frequencies below and above the response's peak."""
+    db = 20 * np.log10(np.abs(gain))
+    peak = int(np.argmax(db))
+    target = db[peak] - 3
+    logf = np.log(freqs)
+    below = np.nonzero(db[:peak] < target)[0]
+    above = np.nonzero(db[peak:] < target)[0]
+    if not len(below) or not len(above):
+        raise ModelError("the response does not fall 3 dB on both sides within the sweep")
+    low, high = below[-1], peak + above[0]
+    f_low = np.exp(np.interp(target, [db[low], db[low + 1]], [logf[low], logf[low + 1]]))
+    f_high = np.exp(np.interp(-target, [-db[high - 1], -db[high]], [logf[high - 1], logf[high]]))
+    return float(f_low), float(f_high), float(db[peak])
+
+
+def chain_current(blocks, volts):
+    """DC current of a Rint chain with volts across it."""
+    return np.interp(np.asarray(volts) / RINT_UNITS, blocks["unit_v"], blocks["unit_i"])
+
+
+def settled_servo(blocks, voff):
+    """Servo output that cancels an electrode offset: -(Cin/Cdsl) D0 Voff."""
+    rin = 1 / (2 * FCH * blocks["cin"])
+    return -(blocks["cin"] / blocks["cdsl"]) * rin / (rin + 2 * R_ELECTRODE) * voff
+
+
+def servo_transient(blocks, voff, start_voff=None, stop=None, points=400):
+    """Output DC before the filter after power-up (start_voff None) or an offset step.
+
+    Returns times from 1 ms to stop on a log scale and the output there.
+    """
+    from scipy.integrate import solve_ivp
+    rin = 1 / (2 * FCH * blocks["cin"])
+    drive = blocks["cin"] * rin / (rin + 2 * R_ELECTRODE) * voff / blocks["cfb"]
+    swing = blocks["vdd"]
+    servo_gain = blocks["cdsl"] / blocks["cfb"]
+
+    def output(vs):
+        return np.clip(drive + servo_gain * vs, -swing, swing)
+
+    def slope(_, state):
+        return [-2 * chain_current(blocks, output(state[0]) / 2) / blocks["cint"]]
+
+    fs = servo_corner(blocks["cdsl"], blocks["cfb"], blocks["rint"], blocks["cint"])
+    if stop is None:
+        stop = 3e4 / (2 * math.pi * fs)
+    start = 0.0 if start_voff is None else settled_servo(blocks, start_voff)
+    times = np.logspace(-3, math.log10(stop), points)
+    times[-1] = stop
+    solved = solve_ivp(slope, (0, stop), [start], t_eval=times, method="LSODA",
+                       rtol=1e-8, atol=1e-12)
+    if not solved.success:
+        raise ModelError(f"servo transient: {solved.message}")
+    return solved.t, output(solved.y[0])
+
+
+def settle_time(times, vout, bound=SETTLED_OUTPUT_V):
+    """First time from which the output DC stays within bound."""
+    outside = np.nonzero(np.abs(vout) > bound)[0]
+    if not len(outside):
+        return float(times[0])
+    if outside[-1] == len(times) - 1:
+        raise ModelError(f"the output is still {vout[-1]:.3g} V from zero at {times[-1]:.3g} s")
+    return float(times[outside[-1] + 1])
+
+
 # block runs ---------------------------------------------------------------
 
-def loop_gain_at(folder, freq):
-    """The main OTA's differential loop gain at freq from the pm_main injections."""
+def loop_sweep(folder):
+    """The main OTA's differential loop gain from the pm_main injections."""
     f_v, voltage = loop.read_complex(os.path.join(folder, "dm_v.dat"))
     f_i, current = loop.read_complex(os.path.join(folder, "dm_i.dat"))
     if len(f_v) != len(f_i) or not np.allclose(f_v, f_i):
         raise ModelError("pm_main: the two injections were swept over different frequencies")
+    return f_v, loop.combine(voltage, current)
+
+
+def loop_gain_curve(blocks, freqs):
+    """Loop gain at freqs; below the sweep its first point stands (the flat part)."""
+    sweep_f, gain = blocks["loop_freq"], blocks["loop_sweep"]
+    freqs = np.asarray(freqs, dtype=float)
+    if np.any(freqs > sweep_f[-1]):
+        raise ModelError(f"pm_main: the sweep ends at {sweep_f[-1]:.3g} Hz")
+    logf = np.log(np.maximum(freqs, sweep_f[0]))
+    return np.interp(logf, np.log(sweep_f), gain.real) + 1j * np.interp(logf, np.log(sweep_f),
+                                                                        gain.imag)
+
+
+def loop_gain_at(folder, freq):
+    """The main OTA's differential loop gain at freq from the pm_main injections."""
+    f_v, gain = loop_sweep(folder)
     if not f_v[0] <= freq <= f_v[-1]:
         raise ModelError(f"pm_main: {freq} Hz is outside the sweep")
-    gain = loop.combine(voltage, current)
     logf = np.log(f_v)
     real = np.interp(math.log(freq), logf, gain.real)
     imag = np.interp(math.log(freq), logf, gain.imag)
     return complex(real, imag)
+
+
+def read_unit_iv(path):
+    """Voltage and current of the rint_iv sweep, checked to rise through zero."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ModelError(f"rint_iv: {error}")
+    if data.shape[1] != 2 or len(data) < 20:
+        raise ModelError(f"{path}: expected a sweep of voltage and current")
+    volts, amps = data[:, 0], data[:, 1]
+    if np.any(np.diff(volts) <= 0) or not (amps[0] < 0 < amps[-1]):
+        raise ModelError(f"{path}: the unit's current does not rise through zero with its voltage")
+    return volts, amps
 
 
 def block_runs(header, netlist, folder, root):
@@ -124,9 +259,19 @@ def block_runs(header, netlist, folder, root):
     spice.run(spice.bench_deck(os.path.join(root, "benches/pm_main.sp"), header, netlist),
               "pm_main", loop_folder, timeout=600, root=root)
     values["loop_gain"] = loop_gain_at(loop_folder, FTONE)
+    values["loop_freq"], values["loop_sweep"] = loop_sweep(loop_folder)
+    iv_folder = os.path.join(folder, "rint_iv")
+    log = spice.run(spice.bench_deck(os.path.join(root, "benches/rint_iv.sp"), header, netlist),
+                    "rint_iv", iv_folder, timeout=600, root=root)
+    values["vdd"] = spice.printed(log, ["vdd_v"], "rint_iv")["vdd_v"]
+    values["unit_v"], values["unit_i"] = read_unit_iv(os.path.join(iv_folder, "rint_iv.dat"))
+    lpf_folder = os.path.join(folder, "lpf")
+    log = spice.run(spice.bench_deck(os.path.join(root, "benches/blocks/lpf_ac.sp"), header,
+                                     netlist), "lpf_ac", lpf_folder, timeout=600, root=root)
+    values["lpf_corner"] = spice.printed(log, ["corner_hz"], "lpf_ac")["corner_hz"]
     values["rint"] = values.pop("rint_gohm") * 1e9
     values["rfb"] = values.pop("rfb_chord_gohm") * 1e9
-    for name in ("cin", "cfb", "cdsl", "cint", "rint", "rfb"):
+    for name in ("cin", "cfb", "cdsl", "cint", "rint", "rfb", "vdd", "lpf_corner"):
         if not values[name] > 0:
             raise ModelError(f"block runs: {name} = {values[name]!r} is not positive")
     return values
@@ -166,10 +311,64 @@ def feedback_check(corner_name, limit_hz, root):
     return feedback_corner(blocks["rfb"], blocks["cfb"])
 
 
+def settling_figures(blocks):
+    """Seconds from power-up until the output DC stays within its window.
+
+    The model's only state is the servo output, which is zero at power-up and
+    when settled at zero offset, so a step from zero offset recovers exactly
+    as power-up does.
+    """
+    figures = {}
+    for voff in (0.3, 0.5):
+        times, vout = servo_transient(blocks, voff)
+        figures[f"power_up_{voff * 1e3:.0f}mv_s"] = settle_time(times, vout)
+    return figures
+
+
+LONG_FREQS = np.logspace(math.log10(0.05), 3, 241)
+# corners are found on a wider grid, because the servo corner can lie far
+# below the record's 0.05 Hz
+CORNER_FREQS = np.logspace(-6, 4, 1001)
+
+
+def long_record(blocks, folder):
+    """The response's corners printed; the block figures written for the record."""
+    import json
+    low, high, peak = band_corners(CORNER_FREQS, response(blocks, CORNER_FREQS, filtered=True))
+    print(f"response_peak_db = {peak:.4f}")
+    print(f"response_low_hz = {low:.4g}")
+    print(f"response_high_hz = {high:.4g}")
+    for name, freq in (("response_0p5hz_db", 0.5), ("response_100hz_db", 100.0)):
+        print(f"{name} = {20 * math.log10(abs(response(blocks, [freq], filtered=True)[0])):.4f}")
+    record = {name: blocks[name] for name in ("cin", "cfb", "cdsl", "cint", "rint", "rfb", "vdd",
+                                              "lpf_corner")}
+    record["unit_v"] = [float(value) for value in blocks["unit_v"]]
+    record["unit_i"] = [float(value) for value in blocks["unit_i"]]
+    record["loop_freq"] = [float(value) for value in blocks["loop_freq"]]
+    record["loop_real"] = [float(value) for value in blocks["loop_sweep"].real]
+    record["loop_imag"] = [float(value) for value in blocks["loop_sweep"].imag]
+    with open(os.path.join(folder, "model_long.json"), "w") as handle:
+        json.dump(record, handle)
+
+
+def blocks_from_record(record):
+    """Block figures in the form block_runs returns, from a model_long record."""
+    blocks = {name: float(record[name]) for name in ("cin", "cfb", "cdsl", "cint", "rint", "rfb",
+                                                     "vdd", "lpf_corner")}
+    blocks["unit_v"] = np.array(record["unit_v"])
+    blocks["unit_i"] = np.array(record["unit_i"])
+    blocks["loop_freq"] = np.array(record["loop_freq"])
+    blocks["loop_sweep"] = np.array(record["loop_real"]) + 1j * np.array(record["loop_imag"])
+    return blocks
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kinetic_lead.model")
     parser.add_argument("--blocks-only", action="store_true",
                         help="the model from its block runs, without the transistor gain run")
+    parser.add_argument("--long", action="store_true",
+                        help="block runs only; the response from 0.05 Hz to 1 kHz and the servo's "
+                             "settling, with the block figures written to model_long.json")
     parser.add_argument("--feedback-check", metavar="CORNER",
                         help="fail when the model's feedback corner at CORNER and 70 C is past "
                              "the feedback_corner row (the planted model fault's own command)")
@@ -205,6 +404,11 @@ def main(argv=None):
         print(f"servo_corner_hz = {fs:.4g}")
         # a first-order servo settles from a step as exp(-2 pi fs t)
         print(f"servo_settle_1pct_s = {math.log(100) / (2 * math.pi * fs):.4g}")
+        for name, value in settling_figures(blocks).items():
+            print(f"{name} = {value:.4g}")
+        if args.long:
+            long_record(blocks, folder)
+            return 0
         if args.blocks_only:
             return 0
         transistor_db, mean = transistor_gain(header, netlist, folder, root)

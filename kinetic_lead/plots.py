@@ -71,21 +71,106 @@ def loop_plot(folder, out, label):
     return dm_margin, cm_margin
 
 
+CORNER_STYLE = {"typical": "C0", "slow": "C1", "fast": "C2"}
+
+
+def read_model_long(path):
+    """Block records by corner from runs/model_long.json, with the commit they came from."""
+    import json
+    from kinetic_lead import model
+    try:
+        with open(path) as handle:
+            data = json.load(handle)
+        corners = {name: model.blocks_from_record(record)
+                   for name, record in data["corners"].items()}
+        commit = data["commit"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise PlotError(f"{path}: {error!r}")
+    if not corners:
+        raise PlotError(f"{path}: no corners")
+    return corners, commit
+
+
+def model_response_plot(path, out):
+    """Gain at the filter's outputs against frequency, from the model at each corner."""
+    from kinetic_lead import model
+    corners, commit = read_model_long(path)
+    freqs = np.logspace(np.log10(0.005), 4, 400)
+    plt = _pyplot()
+    fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
+    for name, blocks in corners.items():
+        gain = model.response(blocks, freqs, filtered=True)
+        ax.semilogx(freqs, 20 * np.log10(np.abs(gain)), color=CORNER_STYLE.get(name), label=name)
+    ax.axvspan(0.5, 100, color="0.92", label="0.5 to 100 Hz")
+    ax.set_ylim(0, 46)
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("gain (dB)")
+    ax.set_title(f"model: electrodes to fltp - fltn; make model_long, commit {commit}", fontsize=8)
+    ax.legend(fontsize=7, loc="lower center")
+    fig.tight_layout()
+    fig.savefig(out)
+    plt.close(fig)
+
+
+def settling_plot(path, out):
+    """Servo settling from power-up and from a 500 mV offset step, from the model."""
+    from kinetic_lead import model
+    corners, commit = read_model_long(path)
+    plt = _pyplot()
+    fig, (left, right) = plt.subplots(1, 2, sharey=True, figsize=(7, 3.2), dpi=100)
+    for name, blocks in corners.items():
+        for voff, style in ((0.3, "--"), (0.5, "-")):
+            times, vout = model.servo_transient(blocks, voff)
+            left.semilogx(times, vout, style, color=CORNER_STYLE.get(name),
+                          label=f"{name}, {voff * 1e3:.0f} mV")
+    for name in ("slow", "fast"):
+        if name not in corners:
+            raise PlotError(f"{path}: no {name} corner for the step plot")
+        for start, stop, style in ((0.0, 0.5, "-"), (0.5, 0.0, ":")):
+            times, vout = model.servo_transient(corners[name], stop, start_voff=start)
+            right.semilogx(times, vout, style, color=CORNER_STYLE[name],
+                           label=f"{name}, {start * 1e3:.0f} to {stop * 1e3:.0f} mV")
+    for ax in (left, right):
+        ax.axhspan(-model.SETTLED_OUTPUT_V, model.SETTLED_OUTPUT_V, color="0.9")
+        ax.set_xlabel("time (s)")
+        ax.legend(fontsize=6)
+    left.set_ylabel("output DC before the filter (V)")
+    left.set_title("from power-up", fontsize=8)
+    right.set_title("after an electrode-offset step", fontsize=8)
+    fig.suptitle(f"model: servo settling; make model_long, commit {commit}", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out)
+    plt.close(fig)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kinetic_lead.plots")
-    parser.add_argument("--gain", required=True, help="gain bench's gain.dat")
-    parser.add_argument("--loop", required=True, help="pm_main run folder")
-    parser.add_argument("--label", required=True, help="the run, as the titles name it")
+    parser.add_argument("--gain", help="gain bench's gain.dat (with --loop and --label)")
+    parser.add_argument("--loop", help="pm_main run folder")
+    parser.add_argument("--label", help="the run, as the titles name it")
+    parser.add_argument("--model-long", help="runs/model_long.json: response and settling plots")
     parser.add_argument("--out", default="doc/img")
     args = parser.parse_args(argv)
+    bench = (args.gain, args.loop, args.label)
+    if any(bench) and not all(bench):
+        parser.error("--gain, --loop and --label go together")
+    if not any(bench) and not args.model_long:
+        parser.error("nothing to plot: give --gain, --loop and --label, or --model-long")
+    from kinetic_lead.model import ModelError
     try:
         os.makedirs(args.out, exist_ok=True)
-        gain_db = gain_plot(args.gain, os.path.join(args.out, "gain_typical.png"), args.label)
-        dm, cm = loop_plot(args.loop, os.path.join(args.out, "pm_main_typical.png"), args.label)
-    except (fit.FitError, loop.LoopError, OSError) as error:
+        if all(bench):
+            gain_db = gain_plot(args.gain, os.path.join(args.out, "gain_typical.png"), args.label)
+            dm, cm = loop_plot(args.loop, os.path.join(args.out, "pm_main_typical.png"),
+                               args.label)
+            print(f"gain {gain_db:.4f} dB; main loop {dm:.2f} / {cm:.2f} deg")
+        if args.model_long:
+            model_response_plot(args.model_long, os.path.join(args.out, "model_response.png"))
+            settling_plot(args.model_long, os.path.join(args.out, "servo_settling.png"))
+            print("model response and servo settling drawn")
+    except (fit.FitError, loop.LoopError, PlotError, ModelError, OSError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
-    print(f"gain {gain_db:.4f} dB; main loop {dm:.2f} / {cm:.2f} deg")
     return 0
 
 

@@ -19,3 +19,14 @@ def test_gain_plot_fits_the_tone(tmp_path):
 def test_missing_loop_files_are_refused(tmp_path):
     assert plots.main(["--gain", str(tmp_path / "none.dat"), "--loop", str(tmp_path),
                        "--label", "x", "--out", str(tmp_path)]) == 1
+
+
+def test_model_long_plot_refuses_a_record_without_corners(tmp_path):
+    path = tmp_path / "model_long.json"
+    path.write_text('{"generated_by": "test", "commit": "0000000", "corners": {}}')
+    assert plots.main(["--model-long", str(path), "--out", str(tmp_path)]) == 1
+
+
+def test_plots_refuse_a_partial_bench_set(tmp_path):
+    with pytest.raises(SystemExit):
+        plots.main(["--gain", "g.dat", "--out", str(tmp_path)])
