@@ -25,8 +25,13 @@ op
 noise v(outp,outn) vep lin 21 3k 5k
 setplot noise1
 let density = mean(inoise_spectrum)
+* spectra for the datasheet's noise density curve
+wrdata noise_floor.dat inoise_spectrum
 let white_floor_uvrms = density*sqrt(99.5)*1e6
 noise v(lonesvp,lonesvn) vlone dec 20 0.5 100
+setplot noise3
+let servo_in = onoise_spectrum*referral
+wrdata noise_servo.dat servo_in
 setplot noise4
 let servo_baseband_uvrms = onoise_total*referral*1e6
 let white_floor_uvrms = noise1.white_floor_uvrms

@@ -52,6 +52,18 @@ state this is the servo high-pass above, with Rint the chain's small-signal
 resistance. Power-up starts with Vs at zero and the electrode offset
 applied; the step starts from the state settled at zero offset.
 
+Two baseband noise terms of the datasheet's budget are the model's, both
+integrated from 0.5 to 100 Hz at the corner's temperature T:
+
+    electrodes  v^2 = 2 * 4 k T Re * fe * (atan(100/fe) - atan(0.5/fe)),
+                fe = 1 / (2 pi Re Ce)         two electrodes, each Re under Ce
+    Rint        v^2 = 2 * (4 k T / Rint) * (Cdsl / (2 pi Cint Cin))^2
+                      * (atan(100/fs) - atan(0.5/fs)) / fs
+
+Rint's term is each side's thermal current (the chain sits at zero DC when
+settled, so it is in equilibrium) integrated on Cint, referred to the input
+by Cdsl/Cin and shaped by the servo's high-pass.
+
 Not in the model: the spikes at each clock edge and the charge they move
 through Rfb (see the failure note on the gain at the fast corner), the trim
 DAC's effect on gain, and the servo OTA's offset, which sets the output's DC
@@ -149,6 +161,29 @@ def band_corners(freqs, gain):
     f_low = np.exp(np.interp(target, [db[low], db[low + 1]], [logf[low], logf[low + 1]]))
     f_high = np.exp(np.interp(-target, [-db[high - 1], -db[high]], [logf[high - 1], logf[high]]))
     return float(f_low), float(f_high), float(db[peak])
+
+
+BOLTZMANN = 1.380649e-23
+NOISE_BAND = (0.5, 100.0)
+
+
+def _band_atan(corner, band=NOISE_BAND):
+    return math.atan(band[1] / corner) - math.atan(band[0] / corner)
+
+
+def electrode_noise_uvrms(temp_c):
+    """Input noise of the two electrodes' resistances under their capacitors."""
+    kt4 = 4 * BOLTZMANN * (temp_c + 273.15)
+    fe = 1 / (2 * math.pi * R_ELECTRODE * C_ELECTRODE)
+    return math.sqrt(2 * kt4 * R_ELECTRODE * fe * _band_atan(fe)) * 1e6
+
+
+def rint_noise_uvrms(blocks, temp_c):
+    """Input noise of both sides' Rint integrated on Cint, through the servo high-pass."""
+    kt4 = 4 * BOLTZMANN * (temp_c + 273.15)
+    fs = servo_corner(blocks["cdsl"], blocks["cfb"], blocks["rint"], blocks["cint"])
+    refer = blocks["cdsl"] / (2 * math.pi * blocks["cint"] * blocks["cin"])
+    return math.sqrt(2 * kt4 / blocks["rint"] * refer ** 2 * _band_atan(fs) / fs) * 1e6
 
 
 def chain_current(blocks, volts):
@@ -311,6 +346,15 @@ def feedback_check(corner_name, limit_hz, root):
     return feedback_corner(blocks["rfb"], blocks["cfb"])
 
 
+def corner_temp():
+    """The corner's temperature in C, as signoff sets it for a command."""
+    text = os.environ.get("SIGNOFF_TEMP")
+    try:
+        return float(text)
+    except (TypeError, ValueError):
+        raise ModelError(f"SIGNOFF_TEMP is {text!r}, not a temperature")
+
+
 def settling_figures(blocks):
     """Seconds from power-up until the output DC stays within its window.
 
@@ -341,7 +385,7 @@ def long_record(blocks, folder):
     for name, freq in (("response_0p5hz_db", 0.5), ("response_100hz_db", 100.0)):
         print(f"{name} = {20 * math.log10(abs(response(blocks, [freq], filtered=True)[0])):.4f}")
     record = {name: blocks[name] for name in ("cin", "cfb", "cdsl", "cint", "rint", "rfb", "vdd",
-                                              "lpf_corner")}
+                                              "lpf_corner", "temp")}
     record["unit_v"] = [float(value) for value in blocks["unit_v"]]
     record["unit_i"] = [float(value) for value in blocks["unit_i"]]
     record["loop_freq"] = [float(value) for value in blocks["loop_freq"]]
@@ -354,7 +398,7 @@ def long_record(blocks, folder):
 def blocks_from_record(record):
     """Block figures in the form block_runs returns, from a model_long record."""
     blocks = {name: float(record[name]) for name in ("cin", "cfb", "cdsl", "cint", "rint", "rfb",
-                                                     "vdd", "lpf_corner")}
+                                                     "vdd", "lpf_corner", "temp")}
     blocks["unit_v"] = np.array(record["unit_v"])
     blocks["unit_i"] = np.array(record["unit_i"])
     blocks["loop_freq"] = np.array(record["loop_freq"])
@@ -392,6 +436,7 @@ def main(argv=None):
     root = os.getcwd()
     try:
         blocks = block_runs(header, netlist, folder, root)
+        blocks["temp"] = corner_temp()
         gain, terms = channel_gain(blocks)
         model_db = 20 * math.log10(gain)
         fs = servo_corner(blocks["cdsl"], blocks["cfb"], blocks["rint"], blocks["cint"])
@@ -406,6 +451,8 @@ def main(argv=None):
         print(f"servo_settle_1pct_s = {math.log(100) / (2 * math.pi * fs):.4g}")
         for name, value in settling_figures(blocks).items():
             print(f"{name} = {value:.4g}")
+        print(f"rint_noise_uvrms = {rint_noise_uvrms(blocks, blocks['temp']):.4g}")
+        print(f"electrode_noise_uvrms = {electrode_noise_uvrms(blocks['temp']):.4g}")
         if args.long:
             long_record(blocks, folder)
             return 0

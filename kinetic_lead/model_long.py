@@ -70,6 +70,8 @@ def figures(record):
               "response_peak_db": peak, "response_low_hz": low, "response_high_hz": high,
               "response_db": [float(value) for value in table]}
     result.update(model.settling_figures(blocks))
+    result["rint_noise_uvrms"] = model.rint_noise_uvrms(blocks, blocks["temp"])
+    result["electrode_noise_uvrms"] = model.electrode_noise_uvrms(blocks["temp"])
     times, vout = model.servo_transient(blocks, 0.5, start_voff=0.0)
     result["step_500mv_s"] = model.settle_time(times, vout)
     result["step_output_v"] = [float(np.interp(t, times, vout)) if t <= times[-1] else None
@@ -96,6 +98,7 @@ def markdown(records, results, commit):
             ("Rint, small signal (GOhm)", lambda r: f"{r['rint'] / 1e9:.4g}"),
             ("Rfb chord at the tone (GOhm)", lambda r: f"{r['rfb'] / 1e9:.4g}"),
             ("filter corner (Hz)", lambda r: f"{r['lpf_corner']:.4g}"),
+            ("temperature (C)", lambda r: f"{r['temp']:g}"),
             ("unit current at vdd/8 (A)", lambda r: f"{r['unit_i'][-1]:.3g}")]
     for name, get in rows:
         lines.append(f"| {name} | " + " | ".join(get(records[c]) for c in CORNERS) + " |")
@@ -114,7 +117,11 @@ def markdown(records, results, commit):
                            ("power-up at 300 mV, output within 50 mV (s)", "power_up_300mv_s", _hz),
                            ("power-up at 500 mV, output within 50 mV (s)", "power_up_500mv_s", _hz),
                            ("500 mV step from settled at 0 mV, within 50 mV (s)", "step_500mv_s",
-                            _hz)):
+                            _hz),
+                           ("Rint on Cint, input noise 0.5 to 100 Hz (uVrms)", "rint_noise_uvrms",
+                            lambda v: f"{v:.3f}"),
+                           ("electrodes, input noise 0.5 to 100 Hz (uVrms)",
+                            "electrode_noise_uvrms", lambda v: f"{v:.3f}")):
         lines.append(f"| {name} | " + " | ".join(fmt(results[c][key]) for c in CORNERS) + " |")
     lines += ["", "## Output DC after a 500 mV electrode-offset step (V, before the filter)", "",
               "The step starts from the state settled at zero offset; the output is clipped at",

@@ -143,15 +143,61 @@ def settling_plot(path, out):
     plt.close(fig)
 
 
+def noise_plot(folder, model_long, corner, out, label):
+    """Input-referred noise density of the noise bench's terms and the model's."""
+    from kinetic_lead import model
+    corners, _ = read_model_long(model_long)
+    if corner not in corners:
+        raise PlotError(f"{model_long}: no {corner} corner")
+    blocks = corners[corner]
+    try:
+        floor = np.loadtxt(os.path.join(folder, "noise_floor.dat"), ndmin=2)
+        servo = np.loadtxt(os.path.join(folder, "noise_servo.dat"), ndmin=2)
+    except (OSError, ValueError) as error:
+        raise PlotError(f"noise bench files in {folder}: {error}")
+    if floor.shape[1] != 2 or servo.shape[1] != 2 or len(floor) < 3 or len(servo) < 3:
+        raise PlotError(f"noise bench files in {folder}: expected frequency and density")
+    freqs = servo[:, 0]
+    white = np.full_like(freqs, np.mean(floor[:, 1]))
+    kt4 = 4 * model.BOLTZMANN * (blocks["temp"] + 273.15)
+    re_z = model.R_ELECTRODE / (1 + (2 * math.pi * freqs * model.R_ELECTRODE
+                                     * model.C_ELECTRODE) ** 2)
+    electrodes = np.sqrt(2 * kt4 * re_z)
+    fs = model.servo_corner(blocks["cdsl"], blocks["cfb"], blocks["rint"], blocks["cint"])
+    rint = (np.sqrt(2 * kt4 / blocks["rint"]) * blocks["cdsl"]
+            / (2 * math.pi * blocks["cint"] * blocks["cin"]) / np.sqrt(freqs ** 2 + fs ** 2))
+    total = np.sqrt(white ** 2 + servo[:, 1] ** 2 + electrodes ** 2)
+    plt = _pyplot()
+    fig, ax = plt.subplots(figsize=(6, 3.4), dpi=100)
+    ax.loglog(freqs, white * 1e9, label="white floor near 4 kHz, choppers held (.noise)")
+    ax.loglog(freqs, servo[:, 1] * 1e9, label="lone servo, times Cdsl/Cin (.noise)")
+    ax.loglog(freqs, rint * 1e9, "--", label="of which Rint on Cint (model)")
+    ax.loglog(freqs, electrodes * 1e9, label="two electrodes (model)")
+    ax.loglog(freqs, total * 1e9, color="k", lw=1.5, label="floor, servo and electrodes")
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("input-referred density (nV/rtHz)")
+    ax.set_title(f"noise estimate from .noise and the model; {label}", fontsize=8)
+    ax.legend(fontsize=6)
+    fig.tight_layout()
+    fig.savefig(out)
+    plt.close(fig)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kinetic_lead.plots")
     parser.add_argument("--gain", help="gain bench's gain.dat (with --loop and --label)")
     parser.add_argument("--loop", help="pm_main run folder")
     parser.add_argument("--label", help="the run, as the titles name it")
     parser.add_argument("--model-long", help="runs/model_long.json: response and settling plots")
+    parser.add_argument("--noise", help="noise bench run folder at --noise-corner (with --label "
+                                            "and --model-long)")
+    parser.add_argument("--noise-corner", default="typical")
     parser.add_argument("--out", default="doc/img")
     args = parser.parse_args(argv)
+    if args.noise and not (args.model_long and args.label):
+        parser.error("--noise needs --model-long for the model's terms and --label")
     bench = (args.gain, args.loop, args.label)
+    bench = (args.gain, args.loop) if args.noise else bench
     if any(bench) and not all(bench):
         parser.error("--gain, --loop and --label go together")
     if not any(bench) and not args.model_long:
@@ -168,6 +214,10 @@ def main(argv=None):
             model_response_plot(args.model_long, os.path.join(args.out, "model_response.png"))
             settling_plot(args.model_long, os.path.join(args.out, "servo_settling.png"))
             print("model response and servo settling drawn")
+        if args.noise:
+            noise_plot(args.noise, args.model_long, args.noise_corner,
+                       os.path.join(args.out, "noise_density.png"), args.label)
+            print("noise density drawn")
     except (fit.FitError, loop.LoopError, PlotError, ModelError, OSError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -11,7 +11,7 @@ def linear_blocks(unit_ohm=1e11):
     # a chain of four linear units: Rint = 4 Ru, and the unit's sweep is a line
     volts = np.linspace(-0.4, 0.4, 81)
     return {"cin": 10e-12, "cfb": 0.1e-12, "cdsl": 2.5e-12, "cint": 110e-12,
-            "rint": 4 * unit_ohm, "rfb": 1e12, "vdd": 3.3, "lpf_corner": 500.0,
+            "rint": 4 * unit_ohm, "rfb": 1e12, "vdd": 3.3, "lpf_corner": 500.0, "temp": 27.0,
             "unit_v": volts, "unit_i": volts / unit_ohm,
             "loop_freq": np.array([1.0, 1e4]), "loop_sweep": np.array([1e4 + 0j, 1e4 + 0j])}
 
@@ -76,7 +76,7 @@ def test_unit_iv_refuses_a_garbled_file():
 def test_record_round_trip_and_collector_refuses_a_missing_corner(tmp_path):
     blocks = linear_blocks()
     record = {name: blocks[name] for name in ("cin", "cfb", "cdsl", "cint", "rint", "rfb",
-                                              "vdd", "lpf_corner")}
+                                              "vdd", "lpf_corner", "temp")}
     record.update(unit_v=list(blocks["unit_v"]), unit_i=list(blocks["unit_i"]),
                   loop_freq=list(blocks["loop_freq"]), loop_real=[1e4, 1e4], loop_imag=[0, 0])
     back = model.blocks_from_record(json.loads(json.dumps(record)))
@@ -87,3 +87,24 @@ def test_record_round_trip_and_collector_refuses_a_missing_corner(tmp_path):
         (folder / "model_long.json").write_text(json.dumps(record))
     with pytest.raises(model_long.RecordError, match="fast"):
         model_long.read_runs(str(tmp_path))
+
+
+def test_electrode_noise_matches_the_plans_figure():
+    # two 51 kOhm electrodes under 47 nF give about 0.33 uVrms from 0.5 to 100 Hz
+    assert model.electrode_noise_uvrms(27.0) == pytest.approx(0.33, abs=0.01)
+
+
+def test_rint_noise_of_a_low_corner_is_the_integrators_alone():
+    blocks = linear_blocks(unit_ohm=1e13)
+    fs = model.servo_corner(blocks["cdsl"], blocks["cfb"], blocks["rint"], blocks["cint"])
+    assert fs < 0.01
+    kt4 = 4 * model.BOLTZMANN * 300.15
+    refer = blocks["cdsl"] / (2 * math.pi * blocks["cint"] * blocks["cin"])
+    expected = math.sqrt(2 * kt4 / blocks["rint"] * refer ** 2 * (1 / 0.5 - 1 / 100)) * 1e6
+    assert model.rint_noise_uvrms(blocks, 27.0) == pytest.approx(expected, rel=0.01)
+
+
+def test_corner_temp_refuses_a_missing_setting(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    with pytest.raises(model.ModelError):
+        model.corner_temp()
