@@ -3,7 +3,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/channel.toml
 DRAWN := ota chopper trimdac
 
-.PHONY: tables test layout signoff gain check clean opstart crossings ripple50 model_long plots
+.PHONY: tables test layout signoff gain check clean opstart crossings ripple50 model_long plots results
 
 tables:
 	$(PYTHON) -m kinetic_lead.gmid --out build/gmid
@@ -54,3 +54,12 @@ model_long: layout
 	signoff sim $(CONFIG) model_long --corner typical,slow,fast -j 3 --out build/model_long
 	$(PYTHON) -m kinetic_lead.model_long build/model_long --out runs
 	$(PYTHON) -m kinetic_lead.plots --model-long runs/model_long.json --out doc/img
+
+# after a full run: copy its values into runs/ci/ and rebuild the README's
+# results table, doc/results.rst and doc/open_items.rst; RUN names the run
+results:
+	@test -n "$(RUN)" || { echo 'make results: give RUN="CI run of commit ..."' >&2; exit 1; }
+	for config in channel $(DRAWN); do cp build/signoff/$$config/spec/values.csv runs/ci/$${config}_values.csv || exit 1; done
+	$(PYTHON) -m kinetic_lead.results --ripple-from build/signoff/channel
+	echo "$(RUN)" > runs/ci/run.txt
+	$(PYTHON) -m kinetic_lead.results

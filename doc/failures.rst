@@ -400,3 +400,19 @@ point failed at typical and fast.
 
 *Fix:* none yet. The replica is not in the product and the stretch row's
 servo corner at fast stays in ``signoff/pending``.
+
+The model fault's command stopped in a block run it did not need
+-----------------------------------------------------------------
+
+*Seen:* in the release run of commit 2522c89 the planted fault
+``pres_thin_oxide`` failed: ``python3 -m kinetic_lead.model --feedback-check
+fast`` exited with 2 and never printed the feedback corner.
+
+*Cause:* the fault's command used the model's whole set of block runs. When
+the settling model added the rint_iv bench to that set, the thin-oxide
+unit's DC sweep stopped converging, and the command ended with an error
+before the figure that judges the fault.
+
+*Fix:* the feedback check runs the pres bench alone, the only block run that
+the feedback corner needs. On a copy of the fixed tree: 100.7 Hz as built,
+2016 Hz and "model feedback corner over 400 Hz" with the patch.

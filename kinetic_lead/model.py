@@ -284,12 +284,23 @@ def read_unit_iv(path):
     return volts, amps
 
 
-def block_runs(header, netlist, folder, root):
-    """Quantities of the model from the project's benches at the corner."""
+def pres_run(header, netlist, folder, root):
+    """Capacitors, Rint and Rfb's chord from the pres bench at the corner."""
     pres_folder = os.path.join(folder, "pres")
     log = spice.run(spice.bench_deck(os.path.join(root, "benches/pres.sp"), header, netlist),
                     "pres", pres_folder, timeout=600, root=root)
     values = spice.printed(log, PRES_FIGURES, "pres")
+    values["rint"] = values.pop("rint_gohm") * 1e9
+    values["rfb"] = values.pop("rfb_chord_gohm") * 1e9
+    for name in ("cin", "cfb", "cdsl", "cint", "rint", "rfb"):
+        if not values[name] > 0:
+            raise ModelError(f"pres bench: {name} = {values[name]!r} is not positive")
+    return values
+
+
+def block_runs(header, netlist, folder, root):
+    """Quantities of the model from the project's benches at the corner."""
+    values = pres_run(header, netlist, folder, root)
     loop_folder = os.path.join(folder, "pm_main")
     spice.run(spice.bench_deck(os.path.join(root, "benches/pm_main.sp"), header, netlist),
               "pm_main", loop_folder, timeout=600, root=root)
@@ -304,9 +315,7 @@ def block_runs(header, netlist, folder, root):
     log = spice.run(spice.bench_deck(os.path.join(root, "benches/blocks/lpf_ac.sp"), header,
                                      netlist), "lpf_ac", lpf_folder, timeout=600, root=root)
     values["lpf_corner"] = spice.printed(log, ["corner_hz"], "lpf_ac")["corner_hz"]
-    values["rint"] = values.pop("rint_gohm") * 1e9
-    values["rfb"] = values.pop("rfb_chord_gohm") * 1e9
-    for name in ("cin", "cfb", "cdsl", "cint", "rint", "rfb", "vdd", "lpf_corner"):
+    for name in ("vdd", "lpf_corner"):
         if not values[name] > 0:
             raise ModelError(f"block runs: {name} = {values[name]!r} is not positive")
     return values
@@ -342,7 +351,7 @@ def feedback_check(corner_name, limit_hz, root):
     with open(netlist, "w") as handle:
         for cell in cells:
             handle.write(f".include {os.path.join(root, 'spice', cell + '.spice')}\n")
-    blocks = block_runs(opstart.header(corner, options), netlist, folder, root)
+    blocks = pres_run(opstart.header(corner, options), netlist, folder, root)
     return feedback_corner(blocks["rfb"], blocks["cfb"])
 
 
