@@ -46,7 +46,7 @@ The channel plan was reviewed before design work by reading the specification an
      - Noise. The servo's Rint noise was counted on one side only, the servo OTA's white noise was left out and Rfb's share was too low, so the total was 0.83 uV and not 0.71 uV.
      - moderate
      - Revised budget with both sides counted, Cint of at least 80 pF and the parts outside both choppers at 0.15 uV.
-     - noise row; the datasheet's baseband terms (not written yet)
+     - noise row; the datasheet's noise budget, from the noise bench, the ota_noise_split and servo OTA benches (``runs/noise.md``) and the model, which also shows the main OTA's loads over their share (``signoff/pending``)
    * - 8
      - Gain at typical. Capacitance across Cfb and the electrode divider already cost about 0.2 dB, so the typical gain cannot be within 0.15 dB of 40 dB.
      - moderate
@@ -56,7 +56,7 @@ The channel plan was reviewed before design work by reading the specification an
      - CI time. The planted fault that must move a model figure would rerun a 12 ms transistor transient at three corners.
      - moderate
      - That fault is judged by a short command on the model's block runs.
-     - not built yet (the model is pending)
+     - the planted fault pres_thin_oxide, judged by ``python3 -m kinetic_lead.model --feedback-check fast`` on the pres bench alone
    * - 10
      - Typical corner, clock running. A chopper at the servo input moves 20 fF a side between the summing nodes at every edge. That is the thermal noise of a 3 GOhm resistor, 2.3 fA/rtHz a side against 0.3 fA/rtHz from Rint. Integrated on 80 pF and referred through Cdsl/Cin it gives about 2.2 uVrms from 0.5 to 100 Hz, which is more than twice the limit, and the noise row cannot see it because the bench holds the choppers.
      - serious

@@ -416,3 +416,27 @@ before the figure that judges the fault.
 *Fix:* the feedback check runs the pres bench alone, the only block run that
 the feedback corner needs. On a copy of the fixed tree: 100.7 Hz as built,
 2016 Hz and "model feedback corner over 400 Hz" with the patch.
+
+The main OTA's loads are not chopped
+------------------------------------
+
+*Seen:* the datasheet's noise budget split the main OTA's baseband noise by
+device (``ota_noise_split`` bench, schematics): the devices after the folding
+chopper give 1.42 uVrms at the OTA input from 0.5 to 100 Hz at typical, 1.79
+uVrms at the channel input, against the plan's 0.15 uVrms. The PMOS loads
+xml1 and xml2 give 1.00 uVrms each; every other device after the chopper is
+under 0.04 uVrms.
+
+*Cause:* the folding chopper sits between the folding nodes and the NMOS
+cascodes, so the input pair and the sinks are chopped, but the PMOS loads
+feed the output branch directly at baseband. Their gm is 0.13 of the input
+pair's, and at 16/8 um (two fingers) their 1/f noise is large.
+
+*Fix, not made yet:* chop the loads as well (a PMOS chopper between the loads
+and their cascodes, driven so that both sides conduct in the non-overlap
+gaps, which needs the c1 and c2 phases at the OTA), or give the loads far
+more area at the same W/L (16 times the area keeps their gm and quarters
+their 1/f noise voltage). Either changes the drawn OTA, so its layout, LVS and
+extraction follow. The noise row, which the specification defines on the
+white floor near 4 kHz, does not see this term; it stays in
+``signoff/pending``.

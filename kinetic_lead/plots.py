@@ -183,6 +183,47 @@ def noise_plot(folder, model_long, corner, out, label):
     plt.close(fig)
 
 
+def ripple_plot(path, out, label):
+    """Ripple at the input before and after trim, each mismatch sample that gave both."""
+    import csv
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except OSError as error:
+        raise PlotError(f"{path}: {error}")
+    plt = _pyplot()
+    fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
+    ticks, names, missing = [], [], []
+    for position, row in enumerate(rows):
+        try:
+            corner, sample = row["corner"], int(row["sample"])
+            before, after = row["ripple_untrimmed_mv"], row["ripple_mv"]
+        except (KeyError, ValueError) as error:
+            raise PlotError(f"{path}: {error!r}")
+        ticks.append(position)
+        names.append(f"{corner[0]}{sample}")
+        if not before or not after:
+            missing.append(position)
+            continue
+        color = CORNER_STYLE.get(corner, "k")
+        ax.plot([position, position], [float(before), float(after)], color=color, lw=1)
+        ax.plot(position, float(before), "o", mfc="none", color=color)
+        ax.plot(position, float(after), "o", color=color)
+    if not ticks:
+        raise PlotError(f"{path}: no samples")
+    for position in missing:
+        ax.axvspan(position - 0.4, position + 0.4, color="0.9")
+    ax.set_xticks(ticks)
+    ax.set_xticklabels(names, fontsize=6)
+    ax.set_ylim(bottom=0)
+    ax.set_ylabel("4 kHz ripple at the input (mV)")
+    ax.set_xlabel("sample (t: typical, s: slow, f: fast); grey: no figure")
+    ax.set_title(f"ripple before (open) and after trim (filled), limit 1 mV; {label}", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out)
+    plt.close(fig)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kinetic_lead.plots")
     parser.add_argument("--gain", help="gain bench's gain.dat (with --loop and --label)")
@@ -192,16 +233,19 @@ def main(argv=None):
     parser.add_argument("--noise", help="noise bench run folder at --noise-corner (with --label "
                                             "and --model-long)")
     parser.add_argument("--noise-corner", default="typical")
+    parser.add_argument("--ripple", help="runs/ci/ripple_samples.csv (with --label)")
     parser.add_argument("--out", default="doc/img")
     args = parser.parse_args(argv)
+    if args.ripple and not args.label:
+        parser.error("--ripple needs --label")
     if args.noise and not (args.model_long and args.label):
         parser.error("--noise needs --model-long for the model's terms and --label")
     bench = (args.gain, args.loop, args.label)
-    bench = (args.gain, args.loop) if args.noise else bench
+    bench = (args.gain, args.loop) if (args.noise or args.ripple) else bench
     if any(bench) and not all(bench):
         parser.error("--gain, --loop and --label go together")
-    if not any(bench) and not args.model_long:
-        parser.error("nothing to plot: give --gain, --loop and --label, or --model-long")
+    if not any(bench) and not args.model_long and not args.ripple:
+        parser.error("nothing to plot: give --gain, --loop and --label, --model-long or --ripple")
     from kinetic_lead.model import ModelError
     try:
         os.makedirs(args.out, exist_ok=True)
@@ -218,6 +262,9 @@ def main(argv=None):
             noise_plot(args.noise, args.model_long, args.noise_corner,
                        os.path.join(args.out, "noise_density.png"), args.label)
             print("noise density drawn")
+        if args.ripple:
+            ripple_plot(args.ripple, os.path.join(args.out, "ripple_trim.png"), args.label)
+            print("ripple before and after trim drawn")
     except (fit.FitError, loop.LoopError, PlotError, ModelError, OSError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -30,3 +30,19 @@ def test_model_long_plot_refuses_a_record_without_corners(tmp_path):
 def test_plots_refuse_a_partial_bench_set(tmp_path):
     with pytest.raises(SystemExit):
         plots.main(["--gain", "g.dat", "--out", str(tmp_path)])
+
+
+def test_ripple_plot_draws_samples_and_gaps(tmp_path):
+    path = tmp_path / "ripple_samples.csv"
+    path.write_text("corner,sample,ripple_untrimmed_mv,ripple_mv,trim_code,residual_uv,"
+                    "refused_because\ntypical,1,0.16,0.13,-15,1.2,\n"
+                    "slow,1,,,,,trim: operating point failed\n")
+    plots.ripple_plot(str(path), str(tmp_path / "ripple.png"), "synthetic")
+    assert (tmp_path / "ripple.png").stat().st_size > 1000
+
+
+def test_ripple_plot_refuses_a_bad_sample_number(tmp_path):
+    path = tmp_path / "ripple_samples.csv"
+    path.write_text("corner,sample,ripple_untrimmed_mv,ripple_mv\ntypical,one,0.1,0.1\n")
+    with pytest.raises(plots.PlotError):
+        plots.ripple_plot(str(path), str(tmp_path / "ripple.png"), "synthetic")

@@ -39,3 +39,34 @@ and `--corner fast` on commit f73e006, which makes this change.
 
 The same commit's pm_servo runs give 80.0, 79.24 and 81.17 degrees (dm) and
 79.79, 82.57 and 75.25 degrees (cm) at typical, slow and fast.
+
+## Baseband budget terms (outside CI)
+
+Runs on commit ea412e6, one bench at a time, schematics:
+
+- `signoff sim signoff/channel.toml ota_noise_split --schematic --corner typical`,
+  then `--corner slow,fast`: the main OTA's input-referred noise from 0.5 to
+  100 Hz with the choppers held, split by device name by
+  `kinetic_lead/noise_split.py`.
+- `signoff sim signoff/channel.toml ota_servo_ac --corner typical,slow,fast`:
+  the servo OTA's input noise from 0.5 to 100 Hz (vn_uvrms).
+
+| figure (uVrms) | typical | slow | fast |
+|---|---|---|---|
+| main OTA, all devices, choppers held | 4.099 | 3.972 | 4.322 |
+| of which before its demodulation (pair, sinks, switches, tail) | 3.845 | 3.739 | 4.033 |
+| of which after it (loads, cascodes, output stage, CMFB, bias) | 1.420 | 1.340 | 1.554 |
+| after it, at the channel input, times (Cin + Cfb + Cdsl)/Cin | 1.789 | 1.688 | 1.958 |
+| servo OTA input (block bench) | 1.644 | 1.545 | 1.820 |
+
+The part after the demodulation is almost all the PMOS loads xml1 and xml2
+(1.004 uV each at typical at the OTA input; the next, the NMOS cascodes,
+0.036 uV). The plan budgets 0.15 uV for this term; the loads' 1/f noise
+reaches the output branch after the folding chopper, so chopping does not
+move it. See the failure note "The main OTA's loads are not chopped" and
+`signoff/pending`.
+
+At slow the servo OTA bench printed its noise but not its loop margin: the
+0 dB crossing of its loop gain was not found in the sweep
+("dm_ugf_hz ... out of interval"); the channel's pm_servo row, on the servo
+inside the channel, is met at slow (90.7 degrees). Not traced.
