@@ -1,16 +1,108 @@
 kinetic-lead datasheet
 ======================
 
-kinetic-lead is one biopotential channel on IHP SG13G2 3.3 V devices. The
+kinetic-lead is one biopotential channel for ECG and EEG patch chips, on the
+IHP SG13G2 kit's 3.3 V thick-oxide devices (sg13_hv_nmos, sg13_hv_pmos), its
+MIM capacitors and its poly resistors. It is a fully differential,
+chopper-stabilised, capacitively coupled instrumentation amplifier. The
 electrodes are chopped at 4 kHz onto 20 pF input capacitors, the main OTA
-amplifies by Cin/Cfb = 100 and demodulates inside its folded cascode, and
-the output leaves through a 500 Hz RC filter. A servo integrates the filtered
-output on Rint and Cint and returns it through a chopper and 5 pF (Cdsl), so
-that up to 500 mV of electrode offset never reaches the OTA. A 5-bit trim DAC
-into the OTA's folding nodes nulls its chopped offset. The servo output
-carries a 40 pF reservoir, which supplies the charge that Cdsl swaps at every
-clock edge. The channel is not signed off. The figures with their runs are in the README's results table,
-and what is still open is in ``signoff/pending``.
+amplifies by Cin/Cfb = 100 (40 dB) and demodulates inside its folded
+cascode, and the output leaves through a 500 Hz RC filter. A servo
+integrates the filtered output on Rint and Cint and returns it through a
+chopper and 5 pF (Cdsl), so that up to 500 mV of electrode offset never
+reaches the OTA. A 5-bit trim DAC into the OTA's folding nodes nulls its
+chopped offset. The servo output carries a 40 pF reservoir, which supplies
+the charge that Cdsl swaps at every clock edge.
+
+**The channel is not signed off.** Its last full run ended SIGNOFF FAIL at
+release and SIGNOFF OPEN in CI; what is open is listed at the end of this
+sheet, read from ``signoff/pending``.
+
+Every figure below names the run that made it, and says whether it comes
+from the schematic, the extracted core or the model. "Extracted core" means
+that ota, chopper and trimdac were simulated from their layouts
+(capacitance only) and every other block from its schematic with estimated
+wire loads; signoff labels such runs "schematic" because not every cell has
+a layout.
+
+Block diagram
+-------------
+
+::
+
+              clk --> clkgen --> c1 c1b c2 c2b (all choppers)
+   ibias --> bias --> ibm ibs ibd ibc, vcm
+
+   inp --+            Cin 20p                  +- CHfb -+- Cfb 200f -+
+         +- CHin - chp/chn -||- vgp/vgn --> ota (chopped inside) --+--> outp/outn --> lpf --> fltp/fltn
+   inn --+      (4 units)           |  ^ fp/fn <-- trimdac <-- t4..t0      +- Rfb (pres) -+
+                                    |
+                       Cdsl 5p -||- CHdsl <-- servo (Rint = 4 pres, Cint 110p, 40p reservoir, ota_servo) <-- fltp/fltn
+
+Ports and pins
+--------------
+
+The channel is the subcircuit ``channel`` in ``spice/channel.spice``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - inp, inn
+     - in
+     - electrodes, through their own impedance (the benches use 51 kOhm under 47 nF each)
+   * - outp, outn
+     - out
+     - main OTA outputs, common mode at vcm
+   * - fltp, fltn
+     - out
+     - outputs after the 500 Hz filter, for the sampling stage
+   * - clk
+     - in
+     - 4 kHz chopping clock, full swing (0 to VDD)
+   * - t4 t3 t2 t1 t0
+     - in
+     - static trim code: t4 the sign, t3 to t0 the magnitude, at 0 or VDD
+   * - ibias
+     - in
+     - 1 uA reference current into the channel
+   * - vdd, vss
+     - supply
+     - 3.0 to 3.6 V, and ground
+
+Each block is a subcircuit of its own file in ``spice/``, with its ports in
+this order:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Ports
+   * - ``bias``
+     - ibias, ibm ibs ibd ibc (1 uA outputs), vcm, vdd vss
+   * - ``clkgen``
+     - clk, ib, c1 c1b c2 c2b (phases), vdd vss
+   * - ``chopper``
+     - ap an, bp bn, c1 c1b c2 c2b, vdd vss; straight while c1 is high, crossed while c2 is high
+   * - ``ota``
+     - inp inn, outp outn, fp fn (folding nodes, trim in), c1b c2b, vcm, ib, vdd vss
+   * - ``ota_servo``
+     - inp inn, outp outn, vcm, ib, vdd vss
+   * - ``servo``
+     - inp inn (from the filter), outp outn, vcm, ib, vdd vss
+   * - ``trimdac``
+     - t4 t3 t2 t1 t0, ib, op on (currents into fp and fn), vdd vss
+   * - ``pres``
+     - a b; the well is on the unit's middle node
+   * - ``lpf``
+     - inp inn, outp outn, vss
+
+The channel has no logic of its own: the clock comes from outside and
+``clkgen`` only buffers it into two non-overlapping phases, and the trim
+code is five static pins set once by the Python trim routine
+(``kinetic_lead/trim.py``). No synthesis or timing flow applies.
 
 Operating conditions
 --------------------
@@ -40,29 +132,263 @@ Operating conditions
      - bcs
 
 The channel takes a 1 uA reference current and a full-swing 4 kHz clock, and
-draws 70.9 uA at typical with the clock running (idd bench, extracted core,
-commit e82bb40).
+draws 70.9 uA at typical with the clock running (supply_current row in the
+results table). Five crossings of these ranges (slow and cold at 3.0 V, fast
+and hot at 3.0 and 3.6 V, passives against transistors both ways) were run
+on each block's shortest bench, schematics, with no block missing its bar
+(``make crossings``, ``runs/crossings.md``).
+
+Absolute limits
+---------------
+
+Every transistor is a thick-oxide sg13_hv device, which the kit offers for a
+3.3 V supply (kit README, section "SG13G2 Process Node"). The channel was
+simulated from 3.0 to 3.6 V and from 0 to 70 C; nothing outside those
+ranges was simulated, and the kit's process specification, which gives the
+devices' absolute ratings, was not read here, so this sheet states no
+absolute maximum beyond the operating range. Within it:
+
+- every pin stays between vss and vdd: the clock and trim pins are driven
+  rail to rail, and the electrodes sit at vcm with up to 500 mV of offset;
+- the outputs swing rail to rail in class AB, and the differential output's
+  DC must stay within 50 mV of zero for the gain to hold, because Rfb's
+  pseudo-resistors conduct steeply beyond about 0.1 V;
+- the voltage across Rfb at the clock edges stays at or under 233 mV at
+  every corner at 500 mV of offset (spike row), below where Rfb and its well
+  junction start to conduct.
+
+Results by corner
+-----------------
+
+.. include:: results.rst
+
+Error budget
+------------
+
+Gain, at 100 Hz and 1 mV on 300 mV of offset, in dB against 40 dB. The
+terms are the model's, each from a block run at the corner (model bench in
+the release run of commit 2522c89, extracted core); the transistor gain is
+the gain bench in the same run at trim code 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term (dB)
+     - typical
+     - slow
+     - fast
+     - Source
+   * - Cin/Cfb against 100
+     - -0.012
+     - -0.005
+     - -0.020
+     - pres bench (lone capacitors)
+   * - electrode divider, 1/(2 fch Cin) against two electrodes
+     - -0.044
+     - -0.048
+     - -0.039
+     - model
+   * - finite loop gain T/(1 + T) at 100 Hz
+     - -0.063
+     - -0.057
+     - -0.013
+     - pm_main bench (loop gain 125.5, 134.7, 184.4)
+   * - servo high-pass at 100 Hz
+     - 0.000
+     - 0.000
+     - -0.001
+     - model, servo corner 0.0113, 0.000126, 1.43 Hz
+   * - droop across Cfb and Rfb
+     - 0.000
+     - 0.000
+     - -0.005
+     - model, Rfb chord 1060, 88480, 8.76 GOhm
+   * - model gain
+     - 39.882
+     - 39.890
+     - 39.922
+     - model bench
+   * - transistor gain, trim code 0
+     - 39.875
+     - 39.880
+     - 39.874
+     - gain bench
+   * - transistors against the model (edge charge, not modelled)
+     - -0.008
+     - -0.010
+     - -0.049
+     - model_gain row
+
+After trim: every trim search ended at code -15 (below). At code -15 the
+gain bench gives 39.863 dB at typical, 0.011 dB under code 0 (mean 1.22 mV,
+second harmonic -56.0 dBc, 6.9 mV at 4 kHz), on a copy of commit ea412e6
+whose gain bench sets trim=-15, extracted core (``runs/gain_trim15.md``). It
+was not run at slow or fast, and the model has no trim term.
+
+Ripple at 4 kHz, fitted amplitude before the filter referred to the input
+by the model's gain, mV, over the six mismatch samples of each corner (ripple
+bench in the release run of commit 2522c89, extracted core; the table by
+sample is ``runs/ci/ripple_samples.csv``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before trim
+     - After trim (code)
+     - Samples with a figure
+   * - typical
+     - 0.162 to 0.176
+     - 0.094 to 0.192 (-15 on each)
+     - 5 of 6
+   * - slow
+     - search at 27 C and 3.3 V: 0.128 to 0.214 after trim at -15
+     - none at the corner's own conditions
+     - 0 of 6
+   * - fast
+     - 0.139 to 0.156
+     - 0.092 to 0.140 (-15 on each)
+     - 4 of 6
+
+The ripple is under a fifth of the 1 mV limit before trim. The search
+ends at a full code because the spikes' fundamental, which the trim does not
+reach, dominates what is left: the full code moves it by 0.007 to 0.074 mV,
+and raises it on two typical samples.
+
+Residual offset, input-referred, after the filter, from the lone servo's
+operating point with the trim code found (ripple bench, same run):
+0.26 to 1.59 uV at typical (4 of 6 samples), 0.22 to 2.54 uV at fast (4 of
+6), none at slow; the stretch limit is 10 uV. It was not computed before
+trim. The output's DC in the gain runs (mean of outp - outn over the fit)
+is -0.26, -0.26 and -1.79 mV at typical, slow and fast.
+
+Noise, input-referred, 0.5 to 100 Hz, uVrms. The trim does not enter it: the
+noise bench runs at code 0, and the DAC's own noise at full code was not
+run. The budget is below.
+
+Noise budget
+------------
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so every figure here is an **estimate from .noise** on a
+circuit with its choppers held, or from the model. Both sides of every
+differential pair of sources are counted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term (uVrms, 0.5 to 100 Hz)
+     - typical
+     - slow
+     - fast
+     - Source
+   * - white floor near 4 kHz, choppers held (what chopping moves away, and what is white anyway)
+     - 0.387
+     - 0.362
+     - 0.437
+     - noise bench, release run of 2522c89, extracted core
+   * - servo OTA, 1/f and white, times Cdsl/Cin
+     - 0.411
+     - 0.386
+     - 0.455
+     - servo OTA block bench (1.644, 1.545, 1.820 at its input), schematic, ``runs/noise.md``
+   * - Rint on Cint, both sides, through the servo high-pass
+     - 0.052
+     - 0.005
+     - 0.432
+     - model, Rint from the pres bench (``runs/model_long.md``)
+   * - main OTA after its chopper (loads, cascodes, output stage), 1/f, times (Cin + Cfb + Cdsl)/Cin
+     - 1.789
+     - 1.688
+     - 1.958
+     - ota_noise_split bench, schematic, ``runs/noise.md``
+   * - amplifier total, root sum of squares
+     - 1.877
+     - 1.769
+     - 2.102
+     -
+   * - amplifier total without the main OTA's loads
+     - 0.567
+     - 0.530
+     - 0.764
+     -
+   * - electrode source, two 51 kOhm under 47 nF
+     - 0.331
+     - 0.316
+     - 0.354
+     - model
+   * - total with the electrodes
+     - 1.906
+     - 1.797
+     - 2.131
+     -
+
+The noise row of the specification is the white floor with the lone
+servo's baseband noise (0.592, 0.549 and 0.953 uVrms, met). The lone servo
+in that row runs with its loop open, so at fast its Rint term (0.85 uVrms
+for OTA and Rint together) is larger than the closed loop's 0.43 uVrms
+above. The baseband budget is dominated by the main OTA's PMOS loads, which
+sit after the folding chopper: their 1/f noise stays at baseband and is
+twelve times the plan's 0.15 uVrms for every part outside the chopper. The
+channel therefore does not reach 1 uVrms at baseband as built; the term is
+open in ``signoff/pending`` (noise_main_loads) with its fix.
 
 Curves
 ------
+
+.. figure:: img/model_response.png
+
+   Gain from the electrodes to the filtered outputs against frequency, on the
+   model at each corner (``make model_long``, block runs on schematics,
+   ``runs/model_long.md``). The lower corner is the servo's: 0.0113 Hz at
+   typical, 0.000127 Hz at slow and 1.44 Hz at fast, where 0.5 Hz is already
+   9.6 dB down. The upper corner is the output filter's with the OTA: 510,
+   352 and 827 Hz.
+
+.. figure:: img/noise_density.png
+
+   Input-referred noise density at typical: the held-chopper white floor
+   near 4 kHz drawn flat across the band, the lone servo's spectrum referred
+   through Cdsl/Cin (.noise, release run of commit 2522c89), Rint's share of
+   it and the electrodes (model). The main OTA's load term (1.79 uVrms, from
+   the ota_noise_split bench) is not drawn.
 
 .. figure:: img/gain_typical.png
 
    Output of the gain bench at the typical corner, 1 mV at 100 Hz on 300 mV
    of electrode offset, with the fitted tone (extracted core, commit
-   e82bb40). The narrow spikes at the clock edges, up to +376 and -178 mV on
-   outp - outn, appear only with electrode offset; the fit carries the
-   second harmonic and the 4 kHz component as terms of their own.
+   e82bb40). The narrow spikes at the clock edges appear only with electrode
+   offset; the fit carries the second harmonic and the 4 kHz component as
+   terms of their own.
+
+.. figure:: img/ripple_trim.png
+
+   Ripple at the input before (open) and after (filled) trim on each
+   mismatch sample, release run of commit 2522c89; grey samples gave no
+   figure (``runs/release.md``).
+
+.. figure:: img/servo_settling.png
+
+   Servo settling on the model (``make model_long``): the output's DC before
+   the filter from power-up at 300 and 500 mV of electrode offset at each
+   corner, and after a 500 mV offset step at slow and fast, up and down. The
+   Rint chain's current saturates (69 fA a unit at typical, 1.1 fA at slow,
+   9.0 pA at fast, rint_iv bench), so the servo slews and the output sits at
+   a rail until shortly before it settles: to within 50 mV in 975 and 1604 s
+   at typical, 19.5 and 31.8 hours at slow, and 6.95 and 11.3 s at fast.
+   The step from zero offset follows the power-up curve, because the servo
+   output starts at zero in both.
 
 .. figure:: img/pm_main_typical.png
 
    Loop gain of the main OTA in the channel with the choppers held, by
    voltage and current injection (differential) and from the common-mode
-   reference's response (CMFB). The rise of the differential curve above a
-   few megahertz, past its crossing, was not traced.
+   reference's response (CMFB), extracted core, commit e82bb40. The rise of
+   the differential curve above a few megahertz, past its crossing, was not
+   traced.
 
-Both figures are drawn by ``python3 -m kinetic_lead.plots`` from the files
-that the gain and pm_main benches wrote in the run named in their titles.
+The curves are drawn by ``python3 -m kinetic_lead.plots`` from the files
+that the named runs wrote.
 
 Layout
 ------
@@ -117,41 +443,24 @@ OTA in the channel, the servo's first-order high-pass at
 fs = (Cdsl/Cfb)/(2 pi Rint Cint), and the droop of the chopped square wave
 across Cfb and Rfb, tanh(h/2)/(h/2) with h = 1/(2 fch Rfb Cfb), where Rfb
 is the pseudo-resistor's chord resistance at the tone's peak (50 mV a
-side). Its quantities come from block runs at the corner: the pres bench
-(lone capacitors, Rint chain and Rfb units) and the pm_main bench (loop
-gain at 100 Hz). The model bench compares it with the transistor gain
-run of the gain bench (two short preset runs and one 10 ms fit). It leaves out the spikes at the clock edges,
-the trim DAC's effect on gain and the servo OTA's offset.
+side); the response adds the output filter. Settling over seconds to hours
+is the servo's large-signal loop, Cint dVs/dt = -2 Irint(Vout/2) with the
+output clipped at the rails, on the Rint unit's DC current from the rint_iv
+bench. Every parameter comes from block runs at the corner: the pres bench
+(lone capacitors, Rint chain and Rfb units), the pm_main bench (loop gain),
+the rint_iv bench (one unit's I-V) and the filter's AC bench. It leaves out
+the spikes at the clock edges, the trim DAC's effect on gain and the servo
+OTA's offset.
 
-.. list-table:: Model bench in the CI run of commit af30a11 (extracted core)
-   :header-rows: 1
+Against the transistors (model_gain row in the results table) it agrees
+within 0.05 dB at every corner. The model's planted fault, the
+pseudo-resistor drawn thin-oxide, moves the feedback corner at fast and
+70 C from 100.7 Hz to 2016 Hz, past the 400 Hz row, on its own short
+command.
 
-   * - Corner
-     - Model gain
-     - Transistor gain
-     - Difference (at most 0.2 dB)
-     - Servo corner
-   * - typical (27 C)
-     - 39.882 dB
-     - 39.875 dB
-     - 0.0075 dB
-     - 0.0113 Hz
-   * - slow (0 C)
-     - 39.890 dB
-     - 39.880 dB
-     - 0.0095 dB
-     - 0.00013 Hz
-   * - fast (70 C)
-     - 39.922 dB
-     - 39.874 dB
-     - 0.049 dB
-     - 1.43 Hz
+What is not signed off
+----------------------
 
-The model agrees within 0.05 dB at every corner since the transistor runs
-start settled and the servo output holds through the clock edges (0.27 and
-5.73 dB at typical and fast in the CI run of commit f9660a9). The servo's
-corner still falls by four decades from the fast corner to the slow one with
-the pseudo-resistors' leakage, so after power-up at 0 C on the slow process
-the output takes about an hour and a half to settle to 1 % of an electrode
-offset step, and at the fast corner the corner is above the stretch row's
-0.5 Hz.
+Each open item, as ``signoff/pending`` states it:
+
+.. include:: open_items.rst

@@ -70,3 +70,13 @@ At slow the servo OTA bench printed its noise but not its loop margin: the
 0 dB crossing of its loop gain was not found in the sweep
 ("dm_ugf_hz ... out of interval"); the channel's pm_servo row, on the servo
 inside the channel, is met at slow (90.7 degrees). Not traced.
+
+Diagnostic for the fix, not in the product: on a copy of commit ea412e6
+with the loads at w=64u l=32u ng=8 each (16 times the area at the same
+W/L), `signoff sim signoff/channel.toml ota_noise_split --schematic --corner
+typical` gives 0.354 uVrms after the chopper at the OTA input, 0.447 uVrms
+at the channel input (from 1.789), and `signoff sim signoff/ota.toml ota_ac
+--schematic --corner typical` keeps the margins at 89.5 degrees
+(differential) and 62.3 degrees (common mode), 47.3 uA. With that term the
+typical amplifier total would be about 0.72 uVrms. The drawn OTA, its
+layout checks and the channel at every corner were not rerun with it.
