@@ -81,3 +81,28 @@ Every figure equals that of the run of af30a11 above, offset_500mv and
 ripple included (the same refusals); the faults check passed 2 of 2: the
 servo OTA's CMFB slip fails the start-up row, the thin-oxide pseudo-resistor
 moves the model's feedback corner past 400 Hz.
+
+## CI run of commit 0045bb5
+
+`.ci/run` on a clean clone of commit 0045bb5 with `../shared` beside it,
+empty HOME, CI=true, on this machine (8 cores), 2026-12-23 from 21:59 UTC.
+The tree adds to f1fb619 the model's settling and long records, its noise
+terms, the results generator, the datasheet and the fix of the model
+fault's command (`runs/release.md`). Last line of the channel: SIGNOFF
+OPEN (every failure on `signoff/pending`); the three drawn blocks SIGNOFF
+PASS; exit status 0; 103 tests passed.
+
+| Measure | This run |
+|---|---|
+| CI wall time | 2812 s (46.9 min) |
+| Longest single run | the channel's spec check, 2701 s, inside which the ripple samples at fast and the gain and model runs take about 30 minutes each under load |
+| CPU time (user) | 287.0 min |
+
+Where the time went: the drawn blocks' configurations under a minute
+together, the channel's spec check 45.0 minutes, the two faults 59 s
+(pres_thin_oxide, now on the pres bench alone, passes again). The benches
+model_long, ota_noise_split and ota_servo_ac are not run, as no row uses
+them. Every figure equals that of the run of af30a11 above, and of the
+release run of commit 2522c89, to the last printed digit; `runs/ci/` holds
+this run's values, from which the README's and the datasheet's results
+tables are generated.
