@@ -80,3 +80,11 @@ at the channel input (from 1.789), and `signoff sim signoff/ota.toml ota_ac
 (differential) and 62.3 degrees (common mode), 47.3 uA. With that term the
 typical amplifier total would be about 0.72 uVrms. The drawn OTA, its
 layout checks and the channel at every corner were not rerun with it.
+
+On the same copy, with the drawn loads changed alike in `layout/ota.py`
+(each half 32/32 um with four fingers, for 64/32 um and eight fingers a
+side), `make layout` and `signoff run signoff/ota.toml` gave DRC clean, an
+LVS match and differential margins on the extracted OTA of 89.88, 89.86 and
+89.91 degrees at typical, slow and fast; the OTA's area grows from 55647 to
+123486 um2 (the PMOS row takes the loads' 32 um length). Still not run on
+that copy: `make opstart`, and the channel at any corner.
