@@ -101,12 +101,28 @@ class ModelError(RuntimeError):
 
 
 def electrode(freq):
-    """Impedance of one electrode at freq."""
-    return 1 / (1 / R_ELECTRODE + 2j * math.pi * freq * C_ELECTRODE)
+    """Impedance of one electrode at freq (a number or an array)."""
+    return 1 / (1 / R_ELECTRODE + 2j * np.pi * np.asarray(freq) * C_ELECTRODE)
+
+
+def electrode_divider(cin, freq, fch=FCH):
+    """D: the input chopper's 1/(2 fch Cin) against two electrodes; D0 at freq 0."""
+    rin = 1 / (2 * fch * cin)
+    return rin / (rin + 2 * electrode(freq))
 
 
 def servo_corner(cdsl, cfb, rint, cint):
     return (cdsl / cfb) / (2 * math.pi * rint * cint)
+
+
+def corner_of(blocks):
+    """fs of the block figures."""
+    return servo_corner(blocks["cdsl"], blocks["cfb"], blocks["rint"], blocks["cint"])
+
+
+def small_signal_settle_s(fs):
+    """A first-order servo settles from a step as exp(-2 pi fs t): time to 1 %."""
+    return math.log(100) / (2 * math.pi * fs)
 
 
 def droop(rfb, cfb, fch=FCH):
@@ -114,16 +130,17 @@ def droop(rfb, cfb, fch=FCH):
     return math.tanh(h / 2) / (h / 2)
 
 
+def gain_terms(blocks, freq, loop_gain, fch=FCH):
+    """G0, D, L, S and P of the gain equation at freq, for the loop gain T given there."""
+    freq = np.asarray(freq, dtype=float)
+    servo = 1j * freq / (1j * freq + corner_of(blocks))
+    return (blocks["cin"] / blocks["cfb"], electrode_divider(blocks["cin"], freq, fch),
+            loop_gain / (1 + loop_gain), servo, droop(blocks["rfb"], blocks["cfb"], fch))
+
+
 def channel_gain(blocks, freq=FTONE, fch=FCH):
     """The model's gain at freq, as a ratio, and its terms in dB."""
-    g0 = blocks["cin"] / blocks["cfb"]
-    rin = 1 / (2 * fch * blocks["cin"])
-    divider = rin / (rin + 2 * electrode(freq))
-    loop_gain = blocks["loop_gain"]
-    finite = loop_gain / (1 + loop_gain)
-    fs = servo_corner(blocks["cdsl"], blocks["cfb"], blocks["rint"], blocks["cint"])
-    servo = 1j * freq / (1j * freq + fs)
-    feedback = droop(blocks["rfb"], blocks["cfb"], fch)
+    g0, divider, finite, servo, feedback = gain_terms(blocks, freq, blocks["loop_gain"], fch)
     gain = g0 * abs(divider * finite * servo) * feedback
     db = lambda ratio: 20 * math.log10(ratio)
     terms = {"ideal_db": db(g0), "electrode_db": db(abs(divider)),
@@ -134,14 +151,9 @@ def channel_gain(blocks, freq=FTONE, fch=FCH):
 def response(blocks, freqs, filtered=False):
     """The model's complex gain over freqs, at outp - outn or, filtered, at fltp - fltn."""
     freqs = np.asarray(freqs, dtype=float)
-    g0 = blocks["cin"] / blocks["cfb"]
-    rin = 1 / (2 * FCH * blocks["cin"])
-    electrode_z = 1 / (1 / R_ELECTRODE + 2j * np.pi * freqs * C_ELECTRODE)
-    divider = rin / (rin + 2 * electrode_z)
-    loop_gain = loop_gain_curve(blocks, freqs)
-    fs = servo_corner(blocks["cdsl"], blocks["cfb"], blocks["rint"], blocks["cint"])
-    servo = 1j * freqs / (1j * freqs + fs)
-    result = g0 * divider * loop_gain / (1 + loop_gain) * servo * droop(blocks["rfb"], blocks["cfb"])
+    g0, divider, finite, servo, feedback = gain_terms(blocks, freqs,
+                                                      loop_gain_curve(blocks, freqs))
+    result = g0 * divider * finite * servo * feedback
     if filtered:
         result = result / (1 + 1j * freqs / blocks["lpf_corner"])
     return result
@@ -171,19 +183,38 @@ def _band_atan(corner, band=NOISE_BAND):
     return math.atan(band[1] / corner) - math.atan(band[0] / corner)
 
 
+def _kt4(temp_c):
+    return 4 * BOLTZMANN * (temp_c + 273.15)
+
+
+def _rint_refer(blocks):
+    """Cdsl / (2 pi Cint Cin): Rint's current to the input, times 1/f."""
+    return blocks["cdsl"] / (2 * math.pi * blocks["cint"] * blocks["cin"])
+
+
+def electrode_noise_density(freqs, temp_c):
+    """V/rtHz of both electrodes: 4 k T Re(Ze) each."""
+    return np.sqrt(2 * _kt4(temp_c) * electrode(freqs).real)
+
+
+def rint_noise_density(blocks, freqs, temp_c):
+    """V/rtHz at the input of both sides' Rint on Cint, through the servo high-pass."""
+    freqs = np.asarray(freqs, dtype=float)
+    return (np.sqrt(2 * _kt4(temp_c) / blocks["rint"]) * _rint_refer(blocks)
+            / np.sqrt(freqs ** 2 + corner_of(blocks) ** 2))
+
+
 def electrode_noise_uvrms(temp_c):
-    """Input noise of the two electrodes' resistances under their capacitors."""
-    kt4 = 4 * BOLTZMANN * (temp_c + 273.15)
+    """electrode_noise_density integrated over the band, in closed form."""
     fe = 1 / (2 * math.pi * R_ELECTRODE * C_ELECTRODE)
-    return math.sqrt(2 * kt4 * R_ELECTRODE * fe * _band_atan(fe)) * 1e6
+    return math.sqrt(2 * _kt4(temp_c) * R_ELECTRODE * fe * _band_atan(fe)) * 1e6
 
 
 def rint_noise_uvrms(blocks, temp_c):
-    """Input noise of both sides' Rint integrated on Cint, through the servo high-pass."""
-    kt4 = 4 * BOLTZMANN * (temp_c + 273.15)
-    fs = servo_corner(blocks["cdsl"], blocks["cfb"], blocks["rint"], blocks["cint"])
-    refer = blocks["cdsl"] / (2 * math.pi * blocks["cint"] * blocks["cin"])
-    return math.sqrt(2 * kt4 / blocks["rint"] * refer ** 2 * _band_atan(fs) / fs) * 1e6
+    """rint_noise_density integrated over the band, in closed form."""
+    fs = corner_of(blocks)
+    return math.sqrt(2 * _kt4(temp_c) / blocks["rint"] * _rint_refer(blocks) ** 2
+                     * _band_atan(fs) / fs) * 1e6
 
 
 def chain_current(blocks, volts):
@@ -193,8 +224,7 @@ def chain_current(blocks, volts):
 
 def settled_servo(blocks, voff):
     """Servo output that cancels an electrode offset: -(Cin/Cdsl) D0 Voff."""
-    rin = 1 / (2 * FCH * blocks["cin"])
-    return -(blocks["cin"] / blocks["cdsl"]) * rin / (rin + 2 * R_ELECTRODE) * voff
+    return -(blocks["cin"] / blocks["cdsl"]) * electrode_divider(blocks["cin"], 0.0).real * voff
 
 
 def servo_transient(blocks, voff, start_voff=None, stop=None, points=400):
@@ -203,8 +233,7 @@ def servo_transient(blocks, voff, start_voff=None, stop=None, points=400):
     Returns times from 1 ms to stop on a log scale and the output there.
     """
     from scipy.integrate import solve_ivp
-    rin = 1 / (2 * FCH * blocks["cin"])
-    drive = blocks["cin"] * rin / (rin + 2 * R_ELECTRODE) * voff / blocks["cfb"]
+    drive = blocks["cin"] * electrode_divider(blocks["cin"], 0.0).real * voff / blocks["cfb"]
     swing = blocks["vdd"]
     servo_gain = blocks["cdsl"] / blocks["cfb"]
 
@@ -214,9 +243,8 @@ def servo_transient(blocks, voff, start_voff=None, stop=None, points=400):
     def slope(_, state):
         return [-2 * chain_current(blocks, output(state[0]) / 2) / blocks["cint"]]
 
-    fs = servo_corner(blocks["cdsl"], blocks["cfb"], blocks["rint"], blocks["cint"])
     if stop is None:
-        stop = 3e4 / (2 * math.pi * fs)
+        stop = 3e4 / (2 * math.pi * corner_of(blocks))
     start = 0.0 if start_voff is None else settled_servo(blocks, start_voff)
     times = np.logspace(-3, math.log10(stop), points)
     times[-1] = stop
@@ -364,18 +392,19 @@ def corner_temp():
         raise ModelError(f"SIGNOFF_TEMP is {text!r}, not a temperature")
 
 
-def settling_figures(blocks):
-    """Seconds from power-up until the output DC stays within its window.
+def power_up(blocks):
+    """{offset: (times, output)} from power-up at 300 and 500 mV of electrode offset.
 
     The model's only state is the servo output, which is zero at power-up and
     when settled at zero offset, so a step from zero offset recovers exactly
-    as power-up does.
+    as power-up does: the 500 mV curve is also the 500 mV step's.
     """
-    figures = {}
-    for voff in (0.3, 0.5):
-        times, vout = servo_transient(blocks, voff)
-        figures[f"power_up_{voff * 1e3:.0f}mv_s"] = settle_time(times, vout)
-    return figures
+    return {voff: servo_transient(blocks, voff) for voff in (0.3, 0.5)}
+
+
+def settling_figures(curves):
+    """Seconds from power-up until the output DC stays within its window."""
+    return {f"power_up_{voff * 1e3:.0f}mv_s": settle_time(*curve) for voff, curve in curves.items()}
 
 
 LONG_FREQS = np.logspace(math.log10(0.05), 3, 241)
@@ -448,7 +477,7 @@ def main(argv=None):
         blocks["temp"] = corner_temp()
         gain, terms = channel_gain(blocks)
         model_db = 20 * math.log10(gain)
-        fs = servo_corner(blocks["cdsl"], blocks["cfb"], blocks["rint"], blocks["cint"])
+        fs = corner_of(blocks)
         for name, value in terms.items():
             print(f"{name} = {value:.4f}")
         print(f"loop_gain_100hz = {abs(blocks['loop_gain']):.4g}")
@@ -456,9 +485,8 @@ def main(argv=None):
         print(f"feedback_corner_hz = {feedback_corner(blocks['rfb'], blocks['cfb']):.4g}")
         print(f"model_gain_db = {model_db:.4f}")
         print(f"servo_corner_hz = {fs:.4g}")
-        # a first-order servo settles from a step as exp(-2 pi fs t)
-        print(f"servo_settle_1pct_s = {math.log(100) / (2 * math.pi * fs):.4g}")
-        for name, value in settling_figures(blocks).items():
+        print(f"servo_settle_1pct_s = {small_signal_settle_s(fs):.4g}")
+        for name, value in settling_figures(power_up(blocks)).items():
             print(f"{name} = {value:.4g}")
         print(f"rint_noise_uvrms = {rint_noise_uvrms(blocks, blocks['temp']):.4g}")
         print(f"electrode_noise_uvrms = {electrode_noise_uvrms(blocks['temp']):.4g}")

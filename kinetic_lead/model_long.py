@@ -14,7 +14,6 @@ The plots in doc/img/ are drawn from runs/model_long.json by kinetic_lead.plots.
 
 import argparse
 import json
-import math
 import os
 import subprocess
 import sys
@@ -65,15 +64,16 @@ def figures(record):
     low, high, peak = model.band_corners(model.CORNER_FREQS,
                                          model.response(blocks, model.CORNER_FREQS, filtered=True))
     table = 20 * np.log10(np.abs(model.response(blocks, TABLE_FREQS, filtered=True)))
-    fs = model.servo_corner(blocks["cdsl"], blocks["cfb"], blocks["rint"], blocks["cint"])
-    result = {"servo_corner_hz": fs, "servo_settle_1pct_s": math.log(100) / (2 * math.pi * fs),
+    fs = model.corner_of(blocks)
+    result = {"servo_corner_hz": fs, "servo_settle_1pct_s": model.small_signal_settle_s(fs),
               "response_peak_db": peak, "response_low_hz": low, "response_high_hz": high,
               "response_db": [float(value) for value in table]}
-    result.update(model.settling_figures(blocks))
+    curves = model.power_up(blocks)
+    result.update(model.settling_figures(curves))
     result["rint_noise_uvrms"] = model.rint_noise_uvrms(blocks, blocks["temp"])
     result["electrode_noise_uvrms"] = model.electrode_noise_uvrms(blocks["temp"])
-    times, vout = model.servo_transient(blocks, 0.5, start_voff=0.0)
-    result["step_500mv_s"] = model.settle_time(times, vout)
+    # the 500 mV step from zero offset is the 500 mV power-up curve (model.power_up)
+    times, vout = curves[0.5]
     result["step_output_v"] = [float(np.interp(t, times, vout)) if t <= times[-1] else None
                                for t in STEP_TIMES]
     return result
@@ -115,9 +115,8 @@ def markdown(records, results, commit):
                            ("small-signal settling to 1 %, ln(100)/(2 pi fs) (s)",
                             "servo_settle_1pct_s", _hz),
                            ("power-up at 300 mV, output within 50 mV (s)", "power_up_300mv_s", _hz),
-                           ("power-up at 500 mV, output within 50 mV (s)", "power_up_500mv_s", _hz),
-                           ("500 mV step from settled at 0 mV, within 50 mV (s)", "step_500mv_s",
-                            _hz),
+                           ("power-up at 500 mV, or a 500 mV step from settled at 0 mV, output "
+                            "within 50 mV (s)", "power_up_500mv_s", _hz),
                            ("Rint on Cint, input noise 0.5 to 100 Hz (uVrms)", "rint_noise_uvrms",
                             lambda v: f"{v:.3f}"),
                            ("electrodes, input noise 0.5 to 100 Hz (uVrms)",

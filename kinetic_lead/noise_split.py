@@ -7,11 +7,13 @@ chopper's switches and the tail sit before the demodulation: in the channel
 the chopper moves their 1/f noise to 4 kHz. Everything else in the OTA
 (cascodes, loads, class-AB control, output stages, CMFB, bias) comes after
 it and stays at baseband. That part is referred to the channel's input by
-the noise gain (Cin + Cfb + Cdsl) / Cin of the bench's input network:
+the noise gain (Cin + Cfb + Cdsl) / Cin of the bench's input network, which
+the bench writes to noise_gain.txt from its own capacitors:
 
     outside_chopper_uvrms = sqrt(sum of the outside devices' shares^2) * (Cin + Cfb + Cdsl) / Cin
 
-Run as the bench's post script: reads $SIGNOFF_DIR/noise_terms.txt and prints figures.
+Run as the bench's post script: reads $SIGNOFF_DIR/noise_terms.txt and
+noise_gain.txt and prints figures.
 """
 
 import math
@@ -22,7 +24,6 @@ import sys
 OTA = "xo"
 CHOPPED = ("xmi1", "xmi2", "xms1", "xms2", "xmk1", "xmk2", "xmsw1", "xmsw2", "xmsw3", "xmsw4",
            "xmt")
-CIN, CFB, CDSL = 20e-12, 200e-15, 5e-12
 LINE = re.compile(r"^\s*inoise_total(?:_(\S+))?\s*=\s*(\S+)\s*$")
 
 
@@ -56,6 +57,23 @@ def device_shares(path):
     devices = {name: value for name, value in entries.items()
                if not any(other != name and name.startswith(other + "_") for other in entries)}
     return devices, total
+
+
+def noise_gain(path):
+    """The 'noise_gain = number' line that the bench wrote."""
+    try:
+        with open(path) as handle:
+            text = handle.read().strip()
+    except OSError as error:
+        raise SplitError(f"{path}: {error}")
+    name, sep, value = text.partition(" = ")
+    try:
+        gain = float(value)
+    except ValueError:
+        gain = None
+    if name != "noise_gain" or not sep or gain is None or not gain >= 1:
+        raise SplitError(f"{path}: expected 'noise_gain = number' of at least 1, read {text!r}")
+    return gain
 
 
 def ota_device(name):
@@ -95,13 +113,14 @@ def main(argv=None):
     try:
         devices, total = device_shares(os.path.join(folder, "noise_terms.txt"))
         chopped, outside = split(devices)
+        gain = noise_gain(os.path.join(folder, "noise_gain.txt"))
     except SplitError as error:
         print(f"noise_split: {error}", file=sys.stderr)
         return 1
     print(f"ota_baseband_uvrms = {total * 1e6:.4g}")
     print(f"ota_chopped_part_uvrms = {chopped * 1e6:.4g}")
     print(f"ota_outside_part_uvrms = {outside * 1e6:.4g}")
-    print(f"outside_chopper_uvrms = {outside * (CIN + CFB + CDSL) / CIN * 1e6:.4g}")
+    print(f"outside_chopper_uvrms = {outside * gain * 1e6:.4g}")
     return 0
 
 

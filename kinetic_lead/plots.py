@@ -159,13 +159,8 @@ def noise_plot(folder, model_long, corner, out, label):
         raise PlotError(f"noise bench files in {folder}: expected frequency and density")
     freqs = servo[:, 0]
     white = np.full_like(freqs, np.mean(floor[:, 1]))
-    kt4 = 4 * model.BOLTZMANN * (blocks["temp"] + 273.15)
-    re_z = model.R_ELECTRODE / (1 + (2 * math.pi * freqs * model.R_ELECTRODE
-                                     * model.C_ELECTRODE) ** 2)
-    electrodes = np.sqrt(2 * kt4 * re_z)
-    fs = model.servo_corner(blocks["cdsl"], blocks["cfb"], blocks["rint"], blocks["cint"])
-    rint = (np.sqrt(2 * kt4 / blocks["rint"]) * blocks["cdsl"]
-            / (2 * math.pi * blocks["cint"] * blocks["cin"]) / np.sqrt(freqs ** 2 + fs ** 2))
+    electrodes = model.electrode_noise_density(freqs, blocks["temp"])
+    rint = model.rint_noise_density(blocks, freqs, blocks["temp"])
     total = np.sqrt(white ** 2 + servo[:, 1] ** 2 + electrodes ** 2)
     plt = _pyplot()
     fig, ax = plt.subplots(figsize=(6, 3.4), dpi=100)

@@ -3,6 +3,7 @@ import math
 
 import numpy as np
 import pytest
+from scipy.integrate import trapezoid
 
 from kinetic_lead import model, model_long
 
@@ -108,3 +109,22 @@ def test_corner_temp_refuses_a_missing_setting(monkeypatch):
     monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
     with pytest.raises(model.ModelError):
         model.corner_temp()
+
+
+@pytest.mark.parametrize("unit_ohm", [1e13, 7e9])
+def test_closed_form_noise_equals_its_density_integrated(unit_ohm):
+    # the closed forms are the integrals of the densities that the noise plot draws
+    blocks = linear_blocks(unit_ohm=unit_ohm)
+    freqs = np.logspace(math.log10(0.5), 2, 20001)
+    for density, closed in ((model.electrode_noise_density(freqs, 70.0),
+                             model.electrode_noise_uvrms(70.0)),
+                            (model.rint_noise_density(blocks, freqs, 70.0),
+                             model.rint_noise_uvrms(blocks, 70.0))):
+        assert math.sqrt(trapezoid(density ** 2, freqs)) * 1e6 == pytest.approx(closed, rel=1e-4)
+
+
+def test_gain_at_the_tone_is_the_response_there():
+    blocks = linear_blocks()
+    blocks["loop_gain"] = complex(model.loop_gain_curve(blocks, [model.FTONE])[0])
+    gain, _ = model.channel_gain(blocks)
+    assert gain == pytest.approx(abs(model.response(blocks, [model.FTONE])[0]), rel=1e-12)

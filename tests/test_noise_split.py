@@ -43,3 +43,14 @@ def test_a_file_without_totals_is_refused(tmp_path):
     path.write_text("nothing here\n")
     with pytest.raises(noise_split.SplitError):
         noise_split.device_shares(str(path))
+
+
+@pytest.mark.parametrize("text", ["noise_gain = 1.26", "noise_gain = 0.5", "gain = 1.26", ""])
+def test_noise_gain_is_read_or_refused(tmp_path, text):
+    path = tmp_path / "noise_gain.txt"
+    path.write_text(text + "\n")
+    if text == "noise_gain = 1.26":
+        assert noise_split.noise_gain(str(path)) == 1.26
+    else:
+        with pytest.raises(noise_split.SplitError):
+            noise_split.noise_gain(str(path))

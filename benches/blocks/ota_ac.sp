@@ -1,40 +1,5 @@
 ota loop gain, noise and current, choppers held in phase 1
-vdd vdd 0 {vdd}
-vcm vcm 0 dc {vdd/2} ac 0
-iib vdd ib 1u
-vc1b c1b 0 0
-vc2b c2b 0 {vdd}
-xo vgp vgq outp outn fp fn c1b c2b vcm ib vdd 0 ota
-
-* input network
-vnoise vgp vgpi dc 0 ac 0
-vsig sig 0 dc 0 ac 0
-cinp vgpi sig 20p
-cinn vgq 0 20p
-cdslp vgpi 0 5p
-cdsln vgq 0 5p
-
-* feedback through the loop break: dc closed by 1 TH, ac driven from the injection
-cfbp fbp vgq 200f
-cfbn fbn vgpi 200f
-lrfbp fbp vgq 1e12
-lrfbn fbn vgpi 1e12
-lbrkp outp fbp 1e12
-lbrkn outn fbn 1e12
-vinjp injp 0 dc 0 ac 0.5
-vinjn injn 0 dc 0 ac -0.5
-cbrkp injp fbp 1
-cbrkn injn fbn 1
-
-* loads: output filter with its sampling capacitors, the feedback
-* capacitors mirrored onto the outputs, chopper and wiring
-xfilter outp outn fltp fltn 0 lpf
-xcsp fltp 0 cap_cmim w=36.5u l=36.5u
-xcsn fltn 0 cap_cmim w=36.5u l=36.5u
-cfbloadp outp 0 200f
-cfbloadn outn 0 200f
-cwp outp 0 0.3p
-cwn outn 0 0.3p
+.include benches/blocks/ota_ac.inc
 
 .control
 set num_threads=1

@@ -4,46 +4,14 @@ ota baseband noise by device, choppers held in phase 1
 * device's integrated share, which kinetic_lead.noise_split sorts into the
 * devices that the chopper moves to 4 khz and those after the demodulation.
 * device names are the schematic's, so it runs with --schematic
-vdd vdd 0 {vdd}
-vcm vcm 0 dc {vdd/2} ac 0
-iib vdd ib 1u
-vc1b c1b 0 0
-vc2b c2b 0 {vdd}
-xo vgp vgq outp outn fp fn c1b c2b vcm ib vdd 0 ota
-
-* input network
-vnoise vgp vgpi dc 0 ac 0
-vsig sig 0 dc 0 ac 0
-cinp vgpi sig 20p
-cinn vgq 0 20p
-cdslp vgpi 0 5p
-cdsln vgq 0 5p
-
-* feedback through the loop break: dc closed by 1 TH, ac driven from the injection
-cfbp fbp vgq 200f
-cfbn fbn vgpi 200f
-lrfbp fbp vgq 1e12
-lrfbn fbn vgpi 1e12
-lbrkp outp fbp 1e12
-lbrkn outn fbn 1e12
-vinjp injp 0 dc 0 ac 0.5
-vinjn injn 0 dc 0 ac -0.5
-cbrkp injp fbp 1
-cbrkn injn fbn 1
-
-* loads: output filter with its sampling capacitors, the feedback
-* capacitors mirrored onto the outputs, chopper and wiring
-xfilter outp outn fltp fltn 0 lpf
-xcsp fltp 0 cap_cmim w=36.5u l=36.5u
-xcsn fltn 0 cap_cmim w=36.5u l=36.5u
-cfbloadp outp 0 200f
-cfbloadn outn 0 200f
-cwp outp 0 0.3p
-cwn outn 0 0.3p
+.include benches/blocks/ota_ac.inc
+* noise gain of the input network, which refers the ota's noise to the channel's input
+.csparam noise_gain={(cinb+cfbb+cdslb)/cinb}
 
 .control
 set num_threads=1
 op
+echo "noise_gain = $&noise_gain" > noise_gain.txt
 noise v(outp,outn) vnoise dec 10 0.5 100 1
 setplot noise2
 print all > noise_terms.txt
