@@ -15,7 +15,7 @@ chopped offset. The servo output carries a 40 pF reservoir, which supplies
 the charge that Cdsl swaps at every clock edge.
 
 **The channel is not signed off.** Its release run (commit 2522c89) ended
-SIGNOFF FAIL and its last CI run (commit 0045bb5) SIGNOFF OPEN; what is open is listed at the end of this
+SIGNOFF FAIL and its last CI run (commit a4d154c) SIGNOFF OPEN; what is open is listed at the end of this
 sheet, read from ``signoff/pending``.
 
 Every figure below names the run that made it, and says whether it comes
@@ -167,7 +167,7 @@ Error budget
 
 Gain, at 100 Hz and 1 mV on 300 mV of offset, in dB against 40 dB. The
 terms are the model's, each from a block run at the corner (model bench in
-the release run of commit 2522c89 and the CI run of commit 0045bb5, alike to
+the release run of commit 2522c89 and the CI runs of 0045bb5 and a4d154c, alike to
 the last digit, extracted core); the transistor gain is the gain bench in
 the same runs at trim code 0.
 

@@ -106,3 +106,25 @@ them. Every figure equals that of the run of af30a11 above, and of the
 release run of commit 2522c89, to the last printed digit; `runs/ci/` holds
 this run's values, from which the README's and the datasheet's results
 tables are generated.
+
+## CI run of commit a4d154c
+
+`.ci/run` on a clean clone of commit a4d154c with `../shared` beside it,
+empty HOME, on this machine (8 cores), 2026-12-23 from 22:53 UTC. The tree
+adds to 0045bb5 a refactor of the model (one gain equation for the tone and
+the response, one electrode divider, one power-up curve), the ota_ac circuit
+moved into `benches/blocks/ota_ac.inc` for the ota_ac and ota_noise_split
+benches, and records. Last line of the channel: SIGNOFF OPEN; the three
+drawn blocks SIGNOFF PASS; exit status 0; 110 tests passed.
+
+| Measure | This run |
+|---|---|
+| CI wall time | 3029 s (50.5 min) |
+| Longest single run | the channel's spec check, 2927 s, inside which the ripple samples at fast and the gain and model runs take about 30 minutes each under load |
+| CPU time (user) | 322.3 min |
+
+Every value in `runs/ci/` equals that of the run of 0045bb5; the README's
+and the datasheet's results tables are generated from this run. The wall
+and CPU time are higher than 0045bb5's (46.9 min, 287.0 CPU-min) with the
+same benches; nothing else ran on the machine for most of it, and the
+difference was not traced.
