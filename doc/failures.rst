@@ -432,11 +432,11 @@ cascodes, so the input pair and the sinks are chopped, but the PMOS loads
 feed the output branch directly at baseband. Their gm is 0.13 of the input
 pair's, and at 16/8 um (two fingers) their 1/f noise is large.
 
-*Fix, not made yet:* chop the loads as well (a PMOS chopper between the loads
-and their cascodes, driven so that both sides conduct in the non-overlap
-gaps, which needs the c1 and c2 phases at the OTA), or give the loads far
-more area at the same W/L (16 times the area keeps their gm and quarters
-their 1/f noise voltage). Either changes the drawn OTA, so its layout, LVS and
-extraction follow. The noise row, which the specification defines on the
-white floor near 4 kHz, does not see this term; it stays in
-``signoff/pending``.
+*Fix:* the loads were given 16 times the area at the same W/L (64/32 um,
+eight fingers a side), which keeps their current and gm and quarters their
+1/f noise voltage. The term at the channel input fell to 0.447 / 0.421 /
+0.490 uVrms at typical / slow / fast (``runs/noise.md``), and the drawn OTA
+still passes DRC, LVS and its margin row. It remains three times the plan's
+share, so it stays in ``signoff/pending``. Chopping the loads as well (a PMOS
+chopper between the loads and their cascodes, both sides conducting in the
+non-overlap gaps) would remove the term and has not been tried.

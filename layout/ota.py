@@ -58,10 +58,10 @@ input_pair = [
 ]
 
 loads = [
-    ("xml1a", "p", 8, 8, 1, "tp", "vbp", "vdd", "vdd"),
-    ("xml2a", "p", 8, 8, 1, "tn", "vbp", "vdd", "vdd"),
-    ("xml2b", "p", 8, 8, 1, "tn", "vbp", "vdd", "vdd"),
-    ("xml1b", "p", 8, 8, 1, "tp", "vbp", "vdd", "vdd"),
+    ("xml1a", "p", 32, 32, 4, "tp", "vbp", "vdd", "vdd"),
+    ("xml2a", "p", 32, 32, 4, "tn", "vbp", "vdd", "vdd"),
+    ("xml2b", "p", 32, 32, 4, "tn", "vbp", "vdd", "vdd"),
+    ("xml1b", "p", 32, 32, 4, "tp", "vbp", "vdd", "vdd"),
     ("xmpc1", "p", 16, 1, 2, "ap", "vbpc", "tp", "vdd"),
     ("xmpc2", "p", 16, 1, 2, "an", "vbpc", "tn", "vdd"),
     ("xmq1", "p", 2, 1, 1, "q1", "q1", "vdd", "vdd"),

@@ -37,12 +37,15 @@ xmsw4 fn c1b cp vss sg13_hv_nmos w=2u l=0.45u
 
 * cascodes and loads
 * loads 4 ua at vov 0.35 v, gm 0.13 gm1
+* the loads sit after the folding chopper, so their 1/f noise stays at
+* baseband: 2048 um2 a device (16 times 16/8) brings each from 1.0 to 0.25 uv
+* at the ota input from 0.5 to 100 hz
 xmnc1 bp vbc cp vss sg13_hv_nmos w=20u l=1u ng=2
 xmnc2 bn vbc cn vss sg13_hv_nmos w=20u l=1u ng=2
 xmpc1 ap vbpc tp vdd sg13_hv_pmos w=16u l=1u ng=2
 xmpc2 an vbpc tn vdd sg13_hv_pmos w=16u l=1u ng=2
-xml1 tp vbp vdd vdd sg13_hv_pmos w=16u l=8u ng=2
-xml2 tn vbp vdd vdd sg13_hv_pmos w=16u l=8u ng=2
+xml1 tp vbp vdd vdd sg13_hv_pmos w=64u l=32u ng=8
+xml2 tn vbp vdd vdd sg13_hv_pmos w=64u l=32u ng=8
 
 * floating class-ab sources
 xmfp1 bp vbfp ap vdd sg13_hv_pmos w=4u l=1u

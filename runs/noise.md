@@ -88,3 +88,24 @@ LVS match and differential margins on the extracted OTA of 89.88, 89.86 and
 89.91 degrees at typical, slow and fast; the OTA's area grows from 55647 to
 123486 um2 (the PMOS row takes the loads' 32 um length). Still not run on
 that copy: `make opstart`, and the channel at any corner.
+
+## Main OTA loads, attempt 1 in the product
+
+The loads xml1 and xml2 go from w=16u l=8u ng=2 to w=64u l=32u ng=8 (16
+times the area at the same W/L, so the same current and gm), in
+`spice/ota.spice` and in the drawn OTA (`layout/ota.py`, halves of 32/32 um
+with four fingers). Runs on the tree of the commit that makes the change,
+schematic unless said:
+
+| figure | typical | slow | fast | run |
+|---|---|---|---|---|
+| main OTA after its chopper, at the OTA input (uVrms) | 0.354 | 0.334 | 0.389 | `signoff sim signoff/channel.toml ota_noise_split --schematic --corner typical`, then `--corner slow,fast` |
+| the same at the channel input (uVrms) | 0.447 | 0.421 | 0.490 | the same |
+| OTA margin on its layout (deg) | 89.88 | 89.86 | 89.91 | `signoff run signoff/ota.toml`: DRC clean, LVS match, area 123486 um2 |
+
+The term falls by a factor of four at every corner, as the area predicts,
+and is still three times the plan's 0.15 uVrms. The channel at typical, with
+the drawn blocks extracted: `signoff sim signoff/channel.toml gain --corner
+typical` gives 39.874 dB (mean -0.271 mV, second harmonic -69.3 dBc),
+`noise --corner typical` 0.588 uVrms (white floor 0.381, lone servo 0.448).
+`make opstart` was run again for the new netlist.
