@@ -440,3 +440,19 @@ still passes DRC, LVS and its margin row. It remains three times the plan's
 share, so it stays in ``signoff/pending``. Chopping the loads as well (a PMOS
 chopper between the loads and their cascodes, both sides conducting in the
 non-overlap gaps) would remove the term and has not been tried.
+
+The servo OTA bench lost its loop crossing at slow
+--------------------------------------------------
+
+*Seen:* at the slow corner the servo OTA's block bench printed its noise but
+no loop margin, because the 0 dB crossing of its loop gain was never found.
+Above about 100 Hz the loop gain climbed again to hundreds of dB, with
+internal nodes near 1e14 V.
+
+*Cause:* the AC solver keeps the pivot order that it picks at its first
+frequency. Picked at 1 mHz, where the Rint chains dominate, it failed at
+high frequency. With ideal resistors for the chains, or without the chopper,
+the same sweep gave a clean -20 dB/decade slope and a crossing near 157 kHz.
+
+*Fix:* the loop sweeps start at 10 Hz, and the OTA's gain is read from its
+own one-point sweep at 1 mHz (``runs/noise.md``).

@@ -18,19 +18,24 @@ xmi1 fp inp tail tail sg13_hv_pmos w=400u l=20u ng=20
 xmi2 fn inn tail tail sg13_hv_pmos w=400u l=20u ng=20
 
 * sinks
-* 100 um long, so their 1/f noise and offset stay below the pair's
+* long, so their 1/f noise and offset stay below the pair's; the cmfb halves
+* stop at 142 um because 200 um put enough gate on cmx to take the cm margin
+* to 52 degrees at fast
 xms1 fp ib vss vss sg13_hv_nmos w=3.1u l=100u
 xms2 fn ib vss vss sg13_hv_nmos w=3.1u l=100u
-xmk1 fp cmx vss vss sg13_hv_nmos w=6.9u l=100u
-xmk2 fn cmx vss vss sg13_hv_nmos w=6.9u l=100u
+xmk1 fp cmx vss vss sg13_hv_nmos w=9.8u l=142u
+xmk2 fn cmx vss vss sg13_hv_nmos w=9.8u l=142u
 
 * cascodes and loads
+* loads at 80 um: at 40 um they carried nearly half the baseband noise. they
+* are split in two fingers because the single finger left the slow operating
+* point without a solution
 xmnc1 bp vbc fp vss sg13_hv_nmos w=4u l=1u
 xmnc2 bn vbc fn vss sg13_hv_nmos w=4u l=1u
 xmpc1 ap vbpc tp vdd sg13_hv_pmos w=4u l=1u
 xmpc2 an vbpc tn vdd sg13_hv_pmos w=4u l=1u
-xml1 tp vbp vdd vdd sg13_hv_pmos w=6u l=40u
-xml2 tn vbp vdd vdd sg13_hv_pmos w=6u l=40u
+xml1 tp vbp vdd vdd sg13_hv_pmos w=12u l=80u ng=2
+xml2 tn vbp vdd vdd sg13_hv_pmos w=12u l=80u ng=2
 
 * floating class-ab sources
 xmfp1 bp vbfp ap vdd sg13_hv_pmos w=1u l=2u

@@ -83,22 +83,27 @@ let vn_1hz_nv = inoise_spectrum[6]*1e9
 let vn_100hz_nv = inoise_spectrum[46]*1e9
 print frequency[6] frequency[46] vn_1hz_nv vn_100hz_nv
 
-ac dec 20 1m 100meg
+ac lin 1 1m 1m
+let aol = (v(outp)-v(outn))/(v(sump)-v(sumn))
+let gain_db = db(aol)
+print gain_db
+
+* the loop sweeps start at 10 hz: the solver keeps the pivot order it picks
+* at the first frequency, and one picked at 1 mhz let the loop gain climb
+* again above a few hundred hz, so the 0 db crossing went unfound at slow
+ac dec 20 10 100meg
 let tdm = -(v(outp)-v(outn))/(v(brkp)-v(brkn))
 let tdb = db(tdm)
 let tph = 180/pi*cph(tdm)
 meas ac dm_ugf_hz when tdb=0 fall=1
 meas ac dm_phase find tph at=dm_ugf_hz
 let dm_deg = 180 + dm_phase
-let aol = (v(outp)-v(outn))/(v(sump)-v(sumn))
-let aol_db = db(aol)
-meas ac gain_db find aol_db at=1m
-print dm_deg gain_db
+print dm_deg
 
 alter vinjp ac=0
 alter vinjn ac=0
 alter vcm ac=1
-ac dec 20 1m 100meg
+ac dec 20 10 100meg
 let hcm = (v(outp)+v(outn))/2
 let tcm = hcm/(1-hcm)
 let tcdb = db(tcm)

@@ -69,7 +69,8 @@ move it. See the failure note "The main OTA's loads are not chopped" and
 At slow the servo OTA bench printed its noise but not its loop margin: the
 0 dB crossing of its loop gain was not found in the sweep
 ("dm_ugf_hz ... out of interval"); the channel's pm_servo row, on the servo
-inside the channel, is met at slow (90.7 degrees). Not traced.
+inside the channel, is met at slow (90.7 degrees). Traced below (Servo OTA
+resized).
 
 Diagnostic for the fix, not in the product: on a copy of commit ea412e6
 with the loads at w=64u l=32u ng=8 each (16 times the area at the same
@@ -109,3 +110,40 @@ the drawn blocks extracted: `signoff sim signoff/channel.toml gain --corner
 typical` gives 39.874 dB (mean -0.271 mV, second harmonic -69.3 dBc),
 `noise --corner typical` 0.588 uVrms (white floor 0.381, lone servo 0.448).
 `make opstart` was run again for the new netlist.
+
+## Servo OTA resized
+
+Its own bench split the servo OTA's 0.5 to 100 Hz noise by device at
+typical (each device's share summed back to the total): the PMOS loads
+xml1 and xml2 carried 47 % of the power, the input pair 24 %, the CMFB sinks
+xmk1 and xmk2 21 % and the fixed sinks 8 %. The loads went from 6/40 um to
+12/80 um with two fingers (four times the area at the same W/L) and the CMFB
+sinks from 6.9/100 um to 9.8/142 um (twice the area). With the CMFB sinks at
+13.8/200 um the fast corner's noise was 1.360 uVrms but the common-mode
+margin fell to 52.4 degrees, so they stop at 142 um.
+
+Runs of `signoff sim signoff/channel.toml ota_servo_ac --corner C`, one
+corner at a time, on the tree of the commit that makes the change:
+
+| corner | vn_uvrms (was) | dm_deg | cm_deg | gain_db | idd_ua |
+|---|---|---|---|---|---|
+| typical | 1.295 (1.644) | 75.3 | 73.5 | 161.4 | 17.98 |
+| slow | 1.223 (1.545) | 75.1 | 78.0 | 153.7 | 17.05 |
+| fast | 1.425 (1.820) | 75.9 | 66.6 | 133.5 | 19.19 |
+
+The share of the budget is 1.8 uVrms, met at every corner. Through
+Cdsl/Cin that is 0.324 / 0.306 / 0.356 uVrms at the channel input. The
+channel's own servo loop, `signoff sim signoff/channel.toml pm_servo
+--corner typical,slow,fast`: 90.3 / 90.7 / 90.2 degrees differential and
+73.5 / 77.9 / 66.7 degrees common mode. A white floor of 73.0, 72.0 and 72.5
+nV/rtHz at 1, 10 and 100 kHz was read at fast from a copy of the deck with a
+sweep to 100 kHz; the bench itself prints no white floor.
+
+The slow corner's missing loop crossing was the solver's, not the
+circuit's: the loop gain followed the integrator up to about 100 Hz and then
+climbed again to hundreds of dB, with internal nodes near 1e14 V, while the
+same sweep with ideal resistors for the Rint chains, or without the chopper,
+gave a clean -20 dB/decade slope and a crossing near 157 kHz. The AC sweep
+keeps the pivot order that it picks at its first frequency, 1 mHz. The loop
+sweeps now start at 10 Hz, and the OTA's gain is read from a one-point
+sweep at 1 mHz (161.4 dB at typical, as before).
