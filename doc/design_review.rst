@@ -136,7 +136,7 @@ The channel plan was reviewed before design work by reading the specification an
      - 500 mV at fast, 70 C. With its well on the feedback end Rfb conducted one-sidedly under a downward spike.
      - serious
      - Rfb's well sits on the unit's middle node; the unit then saturates near 9.8 pA at fast and 70 C up to 800 mV. The spike is judged by a row of the project's own at 300 and 500 mV.
-     - spike row (``signoff/channel.toml``): 141.5 and 235.9 mV at typical; the spike left with a stiff servo output was not traced.
+     - spike row (``signoff/channel.toml``): 141.5 and 235.9 mV at typical; with a stiff servo output (an ideal buffer, diagnostic) 40.5 and 59.2 mV, traced in ``runs/spike.md``.
    * - 26
      - Case 21's figures came from a lone copy of the chain, and the copy test only counted its units.
      - serious
