@@ -3,7 +3,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/channel.toml
 DRAWN := ota chopper trimdac
 
-.PHONY: tables test layout signoff gain check clean opstart crossings ripple50 model_long plots results
+.PHONY: tables test layout signoff gain check clean opstart crossings ripple50 model_long plots results layout_plots
 
 tables:
 	$(PYTHON) -m kinetic_lead.gmid --out build/gmid
@@ -63,3 +63,7 @@ results:
 	$(PYTHON) -m kinetic_lead.results --ripple-from build/signoff/channel
 	echo "$(RUN)" > runs/ci/run.txt
 	$(PYTHON) -m kinetic_lead.results
+
+# the datasheet's pictures of the drawn blocks, from the GDS that make layout builds
+layout_plots: layout
+	$(PYTHON) -m kinetic_lead.plots --layout $(DRAWN:%=build/gds/%.gds) --out doc/img

@@ -219,6 +219,54 @@ def ripple_plot(path, out, label):
     plt.close(fig)
 
 
+# kit layers drawn, bottom first: name, (layer, datatype), colour
+LAYERS = [("NWell", (31, 0), "#d9ead3"), ("Activ", (1, 0), "#6aa84f"),
+          ("GatPoly", (5, 0), "#cc0000"), ("Metal1", (8, 0), "#3d85c6"),
+          ("Metal2", (10, 0), "#e69138"), ("Metal3", (30, 0), "#8e7cc3"),
+          ("MIM", (36, 0), "#999999")]
+
+
+def layout_plot(gds_path, out, title):
+    """One block's top cell, flattened, with the main kit layers."""
+    import gdstk
+    from matplotlib.collections import PolyCollection
+    try:
+        library = gdstk.read_gds(gds_path)
+    except Exception as error:
+        raise PlotError(f"{gds_path}: {error}")
+    tops = library.top_level()
+    if len(tops) != 1:
+        raise PlotError(f"{gds_path}: {len(tops)} top cells, expected one")
+    shapes = {}
+    for polygon in tops[0].get_polygons():
+        shapes.setdefault((polygon.layer, polygon.datatype), []).append(polygon.points)
+    (xmin, ymin), (xmax, ymax) = tops[0].bounding_box()
+    plt = _pyplot()
+    height = min(6.0, max(2.2, 7.0 * (ymax - ymin) / (xmax - xmin) + 1.2))
+    fig, ax = plt.subplots(figsize=(7, height), dpi=100)
+    drawn = 0
+    for name, spec, colour in LAYERS:
+        polygons = shapes.get(spec, [])
+        if not polygons:
+            continue
+        ax.add_collection(PolyCollection(polygons, facecolors=colour, edgecolors="none",
+                                         alpha=0.6, label=name))
+        drawn += len(polygons)
+    if not drawn:
+        raise PlotError(f"{gds_path}: none of the drawn layers holds a shape")
+    ax.set_xlim(xmin, xmax)
+    ax.set_ylim(ymin, ymax)
+    ax.set_aspect("equal")
+    ax.set_xlabel("x (um)")
+    ax.set_ylabel("y (um)")
+    ax.set_title(f"{title}, {xmax - xmin:.0f} x {ymax - ymin:.0f} um")
+    ax.legend(loc="upper left", bbox_to_anchor=(1.01, 1.0), fontsize=6)
+    fig.tight_layout()
+    fig.savefig(out)
+    plt.close(fig)
+    return (xmax - xmin) * (ymax - ymin)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kinetic_lead.plots")
     parser.add_argument("--gain", help="gain bench's gain.dat (with --loop and --label)")
@@ -229,6 +277,8 @@ def main(argv=None):
                                             "and --model-long)")
     parser.add_argument("--noise-corner", default="typical")
     parser.add_argument("--ripple", help="runs/ci/ripple_samples.csv (with --label)")
+    parser.add_argument("--layout", nargs="+", metavar="GDS",
+                        help="drawn blocks: each build/gds/NAME.gds as doc/img/NAME_layout.png")
     parser.add_argument("--out", default="doc/img")
     args = parser.parse_args(argv)
     if args.ripple and not args.label:
@@ -239,8 +289,9 @@ def main(argv=None):
     bench = (args.gain, args.loop) if (args.noise or args.ripple) else bench
     if any(bench) and not all(bench):
         parser.error("--gain, --loop and --label go together")
-    if not any(bench) and not args.model_long and not args.ripple:
-        parser.error("nothing to plot: give --gain, --loop and --label, --model-long or --ripple")
+    if not any(bench) and not args.model_long and not args.ripple and not args.layout:
+        parser.error("nothing to plot: give --gain, --loop and --label, --model-long, --ripple "
+                     "or --layout")
     from kinetic_lead.model import ModelError
     try:
         os.makedirs(args.out, exist_ok=True)
@@ -260,6 +311,10 @@ def main(argv=None):
         if args.ripple:
             ripple_plot(args.ripple, os.path.join(args.out, "ripple_trim.png"), args.label)
             print("ripple before and after trim drawn")
+        for gds in args.layout or []:
+            name = os.path.splitext(os.path.basename(gds))[0]
+            area = layout_plot(gds, os.path.join(args.out, f"{name}_layout.png"), name)
+            print(f"{name} layout drawn, bounding box {area:.0f} um2")
     except (fit.FitError, loop.LoopError, PlotError, ModelError, OSError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -46,3 +46,28 @@ def test_ripple_plot_refuses_a_bad_sample_number(tmp_path):
     path.write_text("corner,sample,ripple_untrimmed_mv,ripple_mv\ntypical,one,0.1,0.1\n")
     with pytest.raises(plots.PlotError):
         plots.ripple_plot(str(path), str(tmp_path / "ripple.png"), "synthetic")
+
+
+def test_layout_plot_draws_one_top_cell_and_refuses_others(tmp_path):
+    import gdstk
+    library = gdstk.Library()
+    cell = library.new_cell("block")
+    cell.add(gdstk.rectangle((0, 0), (10, 4), layer=8, datatype=0))
+    good = tmp_path / "block.gds"
+    library.write_gds(str(good))
+    area = plots.layout_plot(str(good), str(tmp_path / "block.png"), "block")
+    assert abs(area - 40) < 1e-6
+    assert (tmp_path / "block.png").stat().st_size > 1000
+
+    library.new_cell("stray").add(gdstk.rectangle((0, 0), (1, 1), layer=8))
+    two = tmp_path / "two.gds"
+    library.write_gds(str(two))
+    with pytest.raises(plots.PlotError, match="2 top cells"):
+        plots.layout_plot(str(two), str(tmp_path / "two.png"), "two")
+
+    other = gdstk.Library()
+    other.new_cell("marker").add(gdstk.rectangle((0, 0), (1, 1), layer=63))
+    empty = tmp_path / "empty.gds"
+    other.write_gds(str(empty))
+    with pytest.raises(plots.PlotError, match="none of the drawn layers"):
+        plots.layout_plot(str(empty), str(tmp_path / "empty.png"), "empty")
