@@ -46,7 +46,7 @@ The channel plan was reviewed before design work by reading the specification an
      - Noise. The servo's Rint noise was counted on one side only, the servo OTA's white noise was left out and Rfb's share was too low, so the total was 0.83 uV and not 0.71 uV.
      - moderate
      - Revised budget with both sides counted, Cint of at least 80 pF and the parts outside both choppers at 0.15 uV.
-     - noise row; the datasheet's noise budget, from the noise bench, the ota_noise_split and servo OTA benches (``runs/noise.md``) and the model, which also shows the main OTA's loads over their share (``signoff/pending``)
+     - noise row; the datasheet's noise budget, from the noise bench, the ota_noise_split and servo OTA benches (``runs/noise.md``) and the model, which also shows the main OTA's loads over their share after their enlargement (``signoff/pending``)
    * - 8
      - Gain at typical. Capacitance across Cfb and the electrode divider already cost about 0.2 dB, so the typical gain cannot be within 0.15 dB of 40 dB.
      - moderate
@@ -116,7 +116,7 @@ The channel plan was reviewed before design work by reading the specification an
      - Servo corner over corners. Rint of self-biased pseudo-resistors spans four decades, 0.00013 Hz at slow and 0 C to 1.44 Hz at fast and 70 C.
      - moderate
      - Rint's units take their gate bias from a replica fed by a small current.
-     - attempt 1 (a 1 nA replica of 1024 units) held the corner at 0.134 to 0.192 Hz but stopped the slow corner's transients, so it is not in the product (``runs/rint_replica.md``); the stretch row servo_corner is in ``signoff/pending``.
+     - attempt 1 (a 1 nA replica of 1024 units) held the corner at 0.134 to 0.192 Hz but stopped the slow corner's transients; attempt 2 (a 0.5 nA replica a side) held it at 0.135 to 0.171 Hz and ran the slow transients, but the 500 mV held operating point of pm_servo failed at typical and fast. Neither is in the product (``runs/rint_replica.md``); the stretch row servo_corner is in ``signoff/pending``.
    * - 22
      - The gain bench's waveform at typical carried 122 mV at 4 kHz and a second harmonic at -18 dBc while the gain row passed.
      - moderate
