@@ -1,6 +1,6 @@
 # Crossings
 
-Run: `make crossings` on commit 0c3bffb with uncommitted changes, schematics, one ngspice process a run. Each block's shortest bench at the crossings of the supply, temperature and passive ranges that the three corners do not reach.
+Run: `make crossings` on commit fecb482, schematics, one ngspice process a run. Each block's shortest bench at the crossings of the supply, temperature and passive ranges that the three corners do not reach.
 
 | crossing | process | vdd | temp | res, cap |
 |---|---|---|---|---|
@@ -8,11 +8,11 @@ Run: `make crossings` on commit 0c3bffb with uncommitted changes, schematics, on
 
 | bench | figure | value | bar | verdict |
 |---|---|---|---|---|
-| ota_ac | dm_deg | 89.48 | at least 55 | met |
-| ota_ac | cm_deg | 63.76 | at least 55 | met |
-| ota_servo_ac | dm_deg | 75.1 | at least 55 | met |
-| ota_servo_ac | cm_deg | 83.32 | at least 55 | met |
-| ota_servo_ac | gain_db | 152.6 | at least 80 | met |
+| ota_ac | dm_deg | 89.49 | at least 55 | met |
+| ota_ac | cm_deg | 63.81 | at least 55 | met |
+| ota_servo_ac | dm_deg | 75.09 | at least 55 | met |
+| ota_servo_ac | cm_deg | 77.97 | at least 55 | met |
+| ota_servo_ac | gain_db | 153.7 | at least 80 | met |
 | chopper_ron | ron_max_kohm | 9.768 | at most 15 | met |
 | chopper_settle | settle_p_ns | 267.1 | none | recorded |
 | chopper_settle | settle_n_ns | 143.1 | none | recorded |
@@ -31,10 +31,10 @@ Run: `make crossings` on commit 0c3bffb with uncommitted changes, schematics, on
 | bench | figure | value | bar | verdict |
 |---|---|---|---|---|
 | ota_ac | dm_deg | 89.53 | at least 55 | met |
-| ota_ac | cm_deg | 60.39 | at least 55 | met |
-| ota_servo_ac | dm_deg | 75.77 | at least 55 | met |
-| ota_servo_ac | cm_deg | 76.29 | at least 55 | met |
-| ota_servo_ac | gain_db | 118.4 | at least 80 | met |
+| ota_ac | cm_deg | 60.42 | at least 55 | met |
+| ota_servo_ac | dm_deg | 75.75 | at least 55 | met |
+| ota_servo_ac | cm_deg | 66.59 | at least 55 | met |
+| ota_servo_ac | gain_db | 119.4 | at least 80 | met |
 | chopper_ron | ron_max_kohm | 6.955 | at most 15 | met |
 | chopper_settle | settle_p_ns | 216.7 | none | recorded |
 | chopper_settle | settle_n_ns | 149.1 | none | recorded |
@@ -53,10 +53,10 @@ Run: `make crossings` on commit 0c3bffb with uncommitted changes, schematics, on
 | bench | figure | value | bar | verdict |
 |---|---|---|---|---|
 | ota_ac | dm_deg | 89.54 | at least 55 | met |
-| ota_ac | cm_deg | 60.5 | at least 55 | met |
-| ota_servo_ac | dm_deg | 75.93 | at least 55 | met |
-| ota_servo_ac | cm_deg | 76.26 | at least 55 | met |
-| ota_servo_ac | gain_db | 129.8 | at least 80 | met |
+| ota_ac | cm_deg | 60.53 | at least 55 | met |
+| ota_servo_ac | dm_deg | 75.91 | at least 55 | met |
+| ota_servo_ac | cm_deg | 66.56 | at least 55 | met |
+| ota_servo_ac | gain_db | 133.5 | at least 80 | met |
 | chopper_ron | ron_max_kohm | 5.068 | at most 15 | met |
 | chopper_settle | settle_p_ns | 195.6 | none | recorded |
 | chopper_settle | settle_n_ns | 134.8 | none | recorded |
@@ -75,10 +75,10 @@ Run: `make crossings` on commit 0c3bffb with uncommitted changes, schematics, on
 | bench | figure | value | bar | verdict |
 |---|---|---|---|---|
 | ota_ac | dm_deg | 89.46 | at least 55 | met |
-| ota_ac | cm_deg | 60.32 | at least 55 | met |
-| ota_servo_ac | dm_deg | 72.89 | at least 55 | met |
-| ota_servo_ac | cm_deg | 78.48 | at least 55 | met |
-| ota_servo_ac | gain_db | 151.6 | at least 80 | met |
+| ota_ac | cm_deg | 60.37 | at least 55 | met |
+| ota_servo_ac | dm_deg | 72.87 | at least 55 | met |
+| ota_servo_ac | cm_deg | 69.99 | at least 55 | met |
+| ota_servo_ac | gain_db | 152.7 | at least 80 | met |
 | chopper_ron | ron_max_kohm | 9.768 | at most 15 | met |
 | chopper_settle | settle_p_ns | 267.1 | none | recorded |
 | chopper_settle | settle_n_ns | 143.1 | none | recorded |
@@ -97,10 +97,10 @@ Run: `make crossings` on commit 0c3bffb with uncommitted changes, schematics, on
 | bench | figure | value | bar | verdict |
 |---|---|---|---|---|
 | ota_ac | dm_deg | 89.56 | at least 55 | met |
-| ota_ac | cm_deg | 63.99 | at least 55 | met |
-| ota_servo_ac | dm_deg | 77.8 | at least 55 | met |
-| ota_servo_ac | cm_deg | 81.66 | at least 55 | met |
-| ota_servo_ac | gain_db | 131.2 | at least 80 | met |
+| ota_ac | cm_deg | 64.01 | at least 55 | met |
+| ota_servo_ac | dm_deg | 77.78 | at least 55 | met |
+| ota_servo_ac | cm_deg | 75.19 | at least 55 | met |
+| ota_servo_ac | gain_db | 134.7 | at least 80 | met |
 | chopper_ron | ron_max_kohm | 5.068 | at most 15 | met |
 | chopper_settle | settle_p_ns | 195.6 | none | recorded |
 | chopper_settle | settle_n_ns | 134.8 | none | recorded |
