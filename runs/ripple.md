@@ -49,3 +49,48 @@ each point stands for, as `kinetic_lead.fit.settled_mean` weights it:
 | 3.5 to 4.0 | 12.547 | 0.1255 | 8.6 |
 
 Without mismatch the untrimmed ripple is about a tenth of the row's limit.
+
+## The slow corner's operating point at a trim code
+
+In the CI runs of commits af30a11 and a4d154c and in the release run, four
+of the six slow samples stopped in the operating point of their corner run
+(0 C, 3.0 V, code -15), and on the other two the corner's preset search
+found an output that did not move with the servo preset. The same happened
+on the tree of commit 1a3c2dc (`signoff sim signoff/channel.toml ripple
+--corner slow --samples 2 -j 2`: sample 1 stopped, sample 2's output moved
+5.16e-06 V per V of preset). Operating points of the corner's own deck, run
+by hand with ngspice, one at a time, on that tree:
+
+| deck | code | result |
+|---|---|---|
+| sample 1 | -15 | gmin and source stepping fail, the transient operating point stops ("timestep too small") |
+| sample 1 | 0 | converges at once, outp - outn 2.8 mV |
+| sample 1, servo preset +2 mV, electrode correction | 0 | converges at once (1.8 s), 0.20 mV |
+| no mismatch | -15, -1, +15 | fails as sample 1 at -15 |
+| no mismatch | 0 | converges at once, -0.18 mV |
+
+Other settings tried on the failing decks, each still failing: itl1=500;
+gminsteps=50 and srcsteps=50; pivtol=1e-20, with and without pivrel=1e-5;
+2 pF and 20 pF from the bias input to ground; nodesets taken from the
+converged operating point at code 0, from a held transient at code -15, or
+from the sample's own held transient (its mismatch draw checked equal, all
+348 delvto values); and the trim DAC's nodesets left out. With the
+transient operating point alone (noopiter, gminsteps=0, srcsteps=0) sample
+1 "converged" to outp - outn = 3.0 V, a railed state of the kind that typical
+sample 3 ran from in the CI runs (a 3.3 V mean), and that leaves an output
+that does not follow the servo preset.
+
+So at 0 C on the slow process, where Rfb and Rint stand in the tens to
+hundreds of teraohms, ngspice finds the held operating point only with the
+trim DAC at code 0.
+
+A start at code 0 with the trim pins stepping to the code 1 ns into the
+run was tried on the same tree (`signoff sim signoff/channel.toml ripple
+--corner slow --samples 2 -j 2`, with benches/channel.inc changed on a
+copy). The operating points then converged, but the search's code -15 gave
+5.18 and 4.99 mV at the input, against 0.171 and 0.141 mV from the
+operating point at code -15. The step moves the output by about 125 times
+the DAC's offset while the clock is still in phase 1, that charge stays on
+Cfb in the chopped domain and shows as 4 kHz ripple (the stored charge of
+case 16 of the design review). It was not kept. The slow corner's ripple
+figures stay open.
