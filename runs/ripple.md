@@ -80,9 +80,11 @@ transient operating point alone (noopiter, gminsteps=0, srcsteps=0) sample
 sample 3 ran from in the CI runs (a 3.3 V mean), and that leaves an output
 that does not follow the servo preset.
 
-So at 0 C on the slow process, where Rfb and Rint stand in the tens to
-hundreds of teraohms, ngspice finds the held operating point only with the
-trim DAC at code 0.
+Sample 1 at code -15 also fails at 27 C on 3.0 V, and at 0 C and 27 C with
+the typical corner's nodesets, while the search at 27 C on 3.3 V (with the
+typical corner's nodesets) converges at every code. So on the slow process
+at 3.0 V ngspice finds the held operating point only with the trim DAC at
+code 0. Not traced further.
 
 A start at code 0 with the trim pins stepping to the code 1 ns into the
 run was tried on the same tree (`signoff sim signoff/channel.toml ripple
