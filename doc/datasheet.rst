@@ -284,55 +284,51 @@ differential pair of sources are counted.
      - fast
      - Source
    * - white floor near 4 kHz, choppers held (what chopping moves away, and what is white anyway)
-     - 0.387
-     - 0.362
-     - 0.437
-     - noise bench, release run of 2522c89, extracted core
+     - 0.381
+     - 0.356
+     - 0.429
+     - noise bench, CI run of commit 07bb0a2, extracted core
    * - servo OTA, 1/f and white, times Cdsl/Cin
-     - 0.411
-     - 0.386
-     - 0.455
-     - servo OTA block bench (1.644, 1.545, 1.820 at its input), schematic, ``runs/noise.md``
+     - 0.324
+     - 0.306
+     - 0.356
+     - servo OTA block bench (1.295, 1.223, 1.425 at its input), schematic, commit f5889e1, ``runs/noise.md``
    * - Rint on Cint, both sides, through the servo high-pass
      - 0.052
      - 0.005
      - 0.432
      - model, Rint from the pres bench (``runs/model_long.md``)
    * - main OTA after its chopper (loads, cascodes, output stage), 1/f, times (Cin + Cfb + Cdsl)/Cin
-     - 1.789
-     - 1.688
-     - 1.958
-     - ota_noise_split bench, schematic, ``runs/noise.md``
+     - 0.447
+     - 0.421
+     - 0.490
+     - ota_noise_split bench, schematic, commit 35a914f, ``runs/noise.md``
    * - amplifier total, root sum of squares
-     - 1.877
-     - 1.769
-     - 2.102
-     -
-   * - amplifier total without the main OTA's loads
-     - 0.567
-     - 0.530
-     - 0.764
-     -
+     - 0.673
+     - 0.631
+     - 0.859
+     - 
    * - electrode source, two 51 kOhm under 47 nF
      - 0.331
      - 0.316
      - 0.354
      - model
    * - total with the electrodes
-     - 1.906
-     - 1.797
-     - 2.131
+     - 0.750
+     - 0.705
+     - 0.929
      -
 
 The noise row of the specification is the white floor with the lone
-servo's baseband noise (0.592, 0.549 and 0.953 uVrms, met). The lone servo
-in that row runs with its loop open, so at fast its Rint term (0.85 uVrms
-for OTA and Rint together) is larger than the closed loop's 0.43 uVrms
-above. The baseband budget is dominated by the main OTA's PMOS loads, which
-sit after the folding chopper: their 1/f noise stays at baseband and is
-twelve times the plan's 0.15 uVrms for every part outside the chopper. The
-channel therefore does not reach 1 uVrms at baseband as built; the term is
-open in ``signoff/pending`` (noise_main_loads) with its fix.
+servo's baseband noise (0.520, 0.483 and 0.882 uVrms in the same CI run,
+met). The lone servo in that row runs with its loop open, so at fast its
+Rint term is larger than the closed loop's 0.43 uVrms above. With the main
+OTA's loads and the servo OTA's loads and CMFB sinks enlarged, the
+baseband estimate with the electrodes is 0.75, 0.71 and 0.93 uVrms, under
+the specification's 1 uVrms at every corner. The largest term is still the
+main OTA's loads, which sit after the folding chopper: their 1/f noise
+stays at baseband and is three times the plan's 0.15 uVrms for every part
+outside the chopper, which keeps noise_main_loads in ``signoff/pending``.
 
 Curves
 ------

@@ -128,3 +128,30 @@ and the datasheet's results tables are generated from this run. The wall
 and CPU time are higher than 0045bb5's (46.9 min, 287.0 CPU-min) with the
 same benches; nothing else ran on the machine for most of it, and the
 difference was not traced.
+
+## CI run of commit 07bb0a2
+
+`.ci/run` on a clean clone of commit 07bb0a2 with `../shared` beside it,
+empty HOME, on this machine (8 cores), 2026-12-24 from 01:57 UTC. The tree
+adds to a4d154c the main OTA's loads at 16 times the area (netlist and
+layout), the servo OTA's larger loads and CMFB sinks, opstart regenerated,
+the layout pictures from the plot generator, and records. Last line of the
+channel: SIGNOFF OPEN; the three drawn blocks SIGNOFF PASS; exit status 0;
+111 tests passed.
+
+| Measure | This run |
+|---|---|
+| CI wall time | 2379 s (39.7 min) |
+| Longest single run | the channel's spec check, 2286 s, inside which the ripple samples and the gain and model runs take about 30 minutes each under load |
+| CPU time (user, from `time`) | 253.7 min |
+
+Where the time went: the drawn blocks' configurations took about half a
+minute together, the channel's spec check 38.1 minutes and the two faults
+52 s (both caught). Changes of figure against a4d154c: gain 39.874 / 39.878 /
+39.873 dB at typical / slow / fast; noise 0.520 / 0.483 / 0.882 uVrms (was
+0.592 / 0.549 / 0.953), from the servo OTA's lower baseband noise; pm_servo
+common mode 73.5 / 77.9 / 66.7 deg; main OTA common-mode margin 58.2 deg at
+fast; supply current 70.99 uA. The ripple row had a figure on eight of
+eighteen samples (nine before): typical 0.110 to 0.156 mV on four, fast 0.095
+to 0.166 mV on four, none at slow (`runs/ci/ripple_samples.csv`). offset500 at
+slow was refused again, with a drift to -11.08 mV.
