@@ -15,7 +15,7 @@ chopped offset. The servo output carries a 40 pF reservoir, which supplies
 the charge that Cdsl swaps at every clock edge.
 
 **The channel is not signed off.** Its release run (commit 2522c89) ended
-SIGNOFF FAIL and its last CI run (commit a4d154c) SIGNOFF OPEN; what is open is listed at the end of this
+SIGNOFF FAIL and its last CI run (commit 07bb0a2) SIGNOFF OPEN; what is open is listed at the end of this
 sheet, read from ``signoff/pending``.
 
 Every figure below names the run that made it, and says whether it comes
@@ -167,9 +167,9 @@ Error budget
 
 Gain, at 100 Hz and 1 mV on 300 mV of offset, in dB against 40 dB. The
 terms are the model's, each from a block run at the corner (model bench in
-the release run of commit 2522c89 and the CI runs of 0045bb5 and a4d154c, alike to
-the last digit, extracted core); the transistor gain is the gain bench in
-the same runs at trim code 0.
+the CI run of commit 07bb0a2, extracted core; the release run of commit
+2522c89 gave the same terms); the transistor gain is the gain bench in the
+same run at trim code 0.
 
 .. list-table::
    :header-rows: 1
@@ -193,7 +193,7 @@ the same runs at trim code 0.
      - -0.063
      - -0.057
      - -0.013
-     - pm_main bench (loop gain 125.5, 134.7, 184.4)
+     - pm_main bench (loop gain 125.5, 134.7, 184.3)
    * - servo high-pass at 100 Hz
      - 0.000
      - 0.000
@@ -203,20 +203,20 @@ the same runs at trim code 0.
      - 0.000
      - 0.000
      - -0.005
-     - model, Rfb chord 1060, 88480, 8.76 GOhm
+     - model, Rfb chord 1059, 88420, 8.76 GOhm
    * - model gain
      - 39.882
      - 39.890
      - 39.922
      - model bench
    * - transistor gain, trim code 0
-     - 39.875
-     - 39.880
      - 39.874
+     - 39.878
+     - 39.873
      - gain bench
    * - transistors against the model (edge charge, not modelled)
      - -0.008
-     - -0.010
+     - -0.012
      - -0.049
      - model_gain row
 
@@ -228,8 +228,8 @@ was not run at slow or fast, and the model has no trim term.
 
 Ripple at 4 kHz, fitted amplitude before the filter referred to the input
 by the model's gain, mV, over the six mismatch samples of each corner (ripple
-bench in the release run of commit 2522c89, extracted core; the table by
-sample is ``runs/ci/ripple_samples.csv``):
+bench in the CI run of commit 07bb0a2, extracted core; the table by sample is
+``runs/ci/ripple_samples.csv``):
 
 .. list-table::
    :header-rows: 1
@@ -239,26 +239,26 @@ sample is ``runs/ci/ripple_samples.csv``):
      - After trim (code)
      - Samples with a figure
    * - typical
-     - 0.162 to 0.176
-     - 0.094 to 0.192 (-15 on each)
-     - 5 of 6
+     - 0.157 to 0.174
+     - 0.110 to 0.156 (-15 on each)
+     - 4 of 6
    * - slow
-     - search at 27 C and 3.3 V: 0.128 to 0.214 after trim at -15
+     - search at 27 C and 3.3 V: 0.141 to 0.248 after trim at -15
      - none at the corner's own conditions
      - 0 of 6
    * - fast
-     - 0.139 to 0.156
-     - 0.092 to 0.140 (-15 on each)
+     - 0.147 to 0.152
+     - 0.095 to 0.166 (-15 on each)
      - 4 of 6
 
 The ripple is under a fifth of the 1 mV limit before trim. The search
 ends at a full code because the spikes' fundamental, which the trim does not
-reach, dominates what is left: the full code moves it by 0.007 to 0.074 mV,
-and raises it on two typical samples.
+reach, dominates what is left: in the CI run of commit 07bb0a2 the full code
+moved it by 0.011 to 0.064 mV, and raised it on one fast sample.
 
 Residual offset, input-referred, after the filter, from the lone servo's
 operating point with the trim code found (ripple bench, same run):
-0.26 to 1.59 uV at typical (4 of 6 samples), 0.22 to 2.54 uV at fast (4 of
+0.45 to 1.48 uV at typical (3 of 6 samples), 0.74 to 2.06 uV at fast (4 of
 6), none at slow; the stretch limit is 10 uV. It was not computed before
 trim. The output's DC in the gain runs (mean of outp - outn over the fit)
 is -0.26, -0.26 and -1.79 mV at typical, slow and fast.
@@ -346,23 +346,23 @@ Curves
 
    Input-referred noise density at typical: the held-chopper white floor
    near 4 kHz drawn flat across the band, the lone servo's spectrum referred
-   through Cdsl/Cin (.noise, release run of commit 2522c89), Rint's share of
-   it and the electrodes (model). The main OTA's load term (1.79 uVrms, from
+   through Cdsl/Cin (.noise, CI run of commit 07bb0a2), Rint's share of it
+   and the electrodes (model). The main OTA's load term (0.447 uVrms, from
    the ota_noise_split bench) is not drawn.
 
 .. figure:: img/gain_typical.png
 
    Output of the gain bench at the typical corner, 1 mV at 100 Hz on 300 mV
-   of electrode offset, with the fitted tone (extracted core, commit
-   e82bb40). The narrow spikes at the clock edges appear only with electrode
+   of electrode offset, with the fitted tone (extracted core, CI run of
+   commit 07bb0a2, 39.874 dB). The narrow spikes at the clock edges appear only with electrode
    offset; the fit carries the second harmonic and the 4 kHz component as
    terms of their own.
 
 .. figure:: img/ripple_trim.png
 
    Ripple at the input before (open) and after (filled) trim on each
-   mismatch sample, release run of commit 2522c89; grey samples gave no
-   figure (``runs/release.md``).
+   mismatch sample, CI run of commit 07bb0a2; grey samples gave no figure
+   (``runs/ci/ripple_samples.csv``, ``runs/ripple.md``).
 
 .. figure:: img/servo_settling.png
 
@@ -380,7 +380,7 @@ Curves
 
    Loop gain of the main OTA in the channel with the choppers held, by
    voltage and current injection (differential) and from the common-mode
-   reference's response (CMFB), extracted core, commit e82bb40. The rise of
+   reference's response (CMFB), extracted core, CI run of commit 07bb0a2. The rise of
    the differential curve above a few megahertz, past its crossing, was not
    traced.
 
@@ -394,7 +394,8 @@ The main OTA, the unit chopper and the trim DAC are drawn by one gdstk
 script each (``layout/``) from the PDK's PCells. Each passes the PDK's
 KLayout DRC with no error and an LVS match, and holds one row of its own on
 its extracted netlist (``signoff/ota.toml``, ``chopper.toml``,
-``trimdac.toml``).
+``trimdac.toml``; figures from the CI run of commit 07bb0a2). The pictures
+are drawn from the GDS by ``make layout_plots``.
 
 .. list-table::
    :header-rows: 1
@@ -403,8 +404,8 @@ its extracted netlist (``signoff/ota.toml``, ``chopper.toml``,
      - Area
      - Row on the extracted netlist (typical / slow / fast)
    * - ota
-     - 55647 um2
-     - differential margin 89.90 / 89.87 / 89.93 deg (at least 55)
+     - 123486 um2
+     - differential margin 89.88 / 89.86 / 89.91 deg (at least 55)
    * - chopper
      - 69.4 um2
      - on-resistance 6.86 / 9.77 / 5.07 kOhm (at most 15)
@@ -415,7 +416,7 @@ its extracted netlist (``signoff/ota.toml``, ``chopper.toml``,
 .. figure:: img/ota_layout.png
 
    Main OTA: one PMOS row with the common-centroid input pair (ABBA, a
-   dummy at each end), the loads and the CMFB pairs, one NMOS row with the
+   dummy at each end), the 32 um long loads and the CMFB pairs, one NMOS row with the
    interdigitated sinks, and the four Miller capacitors below.
 
 .. figure:: img/chopper_layout.png
