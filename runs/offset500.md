@@ -14,3 +14,35 @@ seven ngspice runs sharing the machine it took 32 minutes.
 The mean at 500 mV is inside the fit's 50 mV settled bound by 1.4 mV. On
 the earlier preset (nominal 20 pF and 5 pF, commit 6354102) the same run's
 mean at 500 mV was -62.8 mV and the fit refused it.
+
+## The slow corner's drift at 500 mV, traced to the servo output
+
+In the CI runs of commits af30a11 and 07bb0a2 the 500 mV run at slow was
+refused: its clock-period means drift to -12.1 and -11.08 mV over the 10 ms
+fit. The same drift is already in the preset runs (about -0.4 and -0.29 mV a
+clock period at 500 mV, none at 0 mV), while the electrode drops stay within
+0.3 uV.
+
+A 2.1 ms run of the gain deck at the slow corner, 500 mV, with the CI run's
+presets (servo -3.70e-05 V, electrode 2.34e-10 A), on the tree of 07bb0a2,
+run by hand through `kinetic_lead.spice` with the servo's nodes saved gave,
+per clock period (mV, differential):
+
+| period | outp - outn | servo output | servo summing nodes | filter output |
+|---|---|---|---|---|
+| 0 | 0.187 | -1962.951 | 0.1535 | 0.529 |
+| 1 | -0.076 | -1962.963 | 0.1533 | 0.351 |
+| 2 | -0.452 | -1962.976 | 0.1535 | 0.100 |
+| 3 | -0.725 | -1962.989 | 0.1532 | -0.173 |
+| 7 | -1.955 | -1963.034 | 0.1535 | -1.345 |
+
+The servo output falls by about 12 uV a period, and Cdsl/Cfb = 25 times that
+is the 0.3 mV a period at the output. The summing nodes do not move, so a
+constant difference of about 3 pA flows into Cint (121 pF at slow). Rint at
+slow (about 2.6e14 ohm) cannot carry it. The servo's DC fixture freezes the
+current that its 1 TH inductor carries at the operating point, and every
+bench converges node voltages to vntol = 1 mV (benches/opstart.inc), which
+across the fixture's 1 GOhm is up to 1 pA; this is the likely source, but it
+was not shown: with vntol at 1e-5 V the slow corner's operating point falls
+back to the transient one and lands at a railed output (outp - outn 3.0 V),
+and at 1e-6 V it fails.
