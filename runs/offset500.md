@@ -42,7 +42,10 @@ constant difference of about 3 pA flows into Cint (121 pF at slow). Rint at
 slow (about 2.6e14 ohm) cannot carry it. The servo's DC fixture freezes the
 current that its 1 TH inductor carries at the operating point, and every
 bench converges node voltages to vntol = 1 mV (benches/opstart.inc), which
-across the fixture's 1 GOhm is up to 1 pA; this is the likely source, but it
-was not shown: with vntol at 1e-5 V the slow corner's operating point falls
-back to the transient one and lands at a railed output (outp - outn 3.0 V),
-and at 1e-6 V it fails.
+across the fixture's 1 GOhm could be 1 pA. That was ruled out: on a copy with
+the fixture's resistors at 100 GOhm in place of 1 GOhm, the same run drifts
+alike (servo output -1962.948 to -1963.028 mV over seven periods, outp - outn
+0.288 to -1.762 mV). A tighter vntol could not be tried: at 1e-5 V the slow
+corner's operating point falls back to the transient one and lands at a
+railed output (outp - outn 3.0 V), and at 1e-6 V it fails. What carries the
+3 pA was not found.
