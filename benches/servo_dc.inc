@@ -25,10 +25,12 @@ xrn4 rn3 sumn pres
 xcip outp sump cap_cmim w=270.8u l=270.8u
 xcin outn sumn cap_cmim w=270.8u l=270.8u
 
-* reservoir, 40 pf across the outputs
-* holds the servo output while cdsl takes its edge charge: the droop is
-* about 9 % of the swing, where the integrator alone drooped 43 %
-xcres outp outn cap_cmim w=163u l=163u
+* reservoir, 80 pf across the outputs
+* holds the servo output while cdsl takes its edge charge. with 40 pf the
+* droop reached the summing nodes through cint as edges of about 100 mV, and
+* rint's end units rectified them: about 3 pa into cint at the slow corner
+* and 500 mv, which walked the output by 0.3 mv a clock period
+xcres outp outn cap_cmim w=231u l=231u
 
 xota sump sumn drvn drvp vref ib vdd vss ota_servo
 * common-mode reference step for the cmfb loop: outcm/vref = T/(1 + T)

@@ -456,3 +456,25 @@ the same sweep gave a clean -20 dB/decade slope and a crossing near 157 kHz.
 
 *Fix:* the loop sweeps start at 10 Hz, and the OTA's gain is read from its
 own one-point sweep at 1 mHz (``runs/noise.md``).
+
+The servo output walked at the slow corner with 500 mV of offset
+-----------------------------------------------------------------
+
+*Seen:* offset500 at slow refused its 500 mV run, whose clock-period means
+drifted by about 1.1 mV a millisecond over the 10 ms fit. The servo output
+fell about 12 uV a clock period while its summing nodes stayed put on
+average, so about 3 pA flowed into Cint. No drift at 0 mV.
+
+*Cause:* at each clock edge the servo output drooped by about 0.2 V at
+500 mV of offset, and Cint carried the droop onto the summing nodes as edges
+of about 100 mV (differential -45 to +154 mV) before the servo OTA took them
+back. Rint's end units rectify such edges. At slow and 0 C Rint's linear
+conduction is far too small to balance the rectified current, so it
+integrated on Cint. With an ideal buffer after the servo (a diagnostic) the
+drift vanished. The DC fixture's frozen current was ruled out: with its
+resistors a hundred times larger the drift was the same.
+
+*Fix:* the reservoir across the servo outputs goes from 40 to 80 pF. The
+droop falls from about 12 % to 7.3 %, the summing-node edges to -42 to
++89 mV, and the servo output's drift from 12 uV to 0.13 uV a clock period
+(``runs/offset500.md``).

@@ -49,3 +49,29 @@ alike (servo output -1962.948 to -1963.028 mV over seven periods, outp - outn
 corner's operating point falls back to the transient one and lands at a
 railed output (outp - outn 3.0 V), and at 1e-6 V it fails. What carries the
 3 pA was not found.
+
+## Reservoir at 80 pF
+
+The drift was traced to the summing nodes: in the same 2.1 ms run they swing
+by -45 to +154 mV differential at each clock edge (the servo output's droop
+carried through Cint), and Rint's end units rectify those edges. On copies of
+the tree of 07bb0a2, the same run:
+
+| variant | servo output, first to eighth clock period (mV) | summing-node edges (mV) |
+|---|---|---|
+| as built, 40 pF reservoir | -1962.951 to -1963.034 | -45 to +154 |
+| ideal buffer between the servo and CHdsl (diagnostic) | -1963.131, constant | none |
+| 80 pF reservoir | -1963.156 to -1963.157 | -42 to +89 |
+
+The product's reservoir is now 80 pF (w=l=231 um). On that tree:
+
+- `signoff sim signoff/channel.toml offset500 --corner slow`: 39.880 dB at
+  0 mV, 39.914 dB at 500 mV (mean -0.291 mV, second harmonic -52.4 dBc),
+  gain_shift_db 0.0341, met; the peak excursion of the virtual grounds
+  65.8 mV.
+- `pm_servo --corner typical,slow,fast`: 93.73 / 93.88 / 93.56 degrees
+  differential, 73.5 / 77.94 / 66.66 common mode.
+- `spike --corner typical,slow,fast`: droop 7.2 to 7.5 %, spike 111.9 /
+  182.5 mV at typical (300 / 500 mV), 117.9 / 163.7 at slow, 100.4 / 171.9 at
+  fast.
+- `gain --corner fast`: 39.871 dB (mean -1.778 mV, -58.2 dBc).
