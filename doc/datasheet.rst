@@ -11,11 +11,11 @@ cascode, and the output leaves through a 500 Hz RC filter. A servo
 integrates the filtered output on Rint and Cint and returns it through a
 chopper and 5 pF (Cdsl), so that up to 500 mV of electrode offset never
 reaches the OTA. A 5-bit trim DAC into the OTA's folding nodes nulls its
-chopped offset. The servo output carries a 40 pF reservoir, which supplies
+chopped offset. The servo output carries an 80 pF reservoir, which supplies
 the charge that Cdsl swaps at every clock edge.
 
 **The channel is not signed off.** Its release run (commit 2522c89) ended
-SIGNOFF FAIL and its last CI run (commit 07bb0a2) SIGNOFF OPEN; what is open is listed at the end of this
+SIGNOFF FAIL and its last CI run (commit 0343da5) SIGNOFF OPEN; what is open is listed at the end of this
 sheet, read from ``signoff/pending``.
 
 Every figure below names the run that made it, and says whether it comes
@@ -37,7 +37,7 @@ Block diagram
          +- CHin - chp/chn -||- vgp/vgn --> ota (chopped inside) --+--> outp/outn --> lpf --> fltp/fltn
    inn --+      (4 units)           |  ^ fp/fn <-- trimdac <-- t4..t0      +- Rfb (pres) -+
                                     |
-                       Cdsl 5p -||- CHdsl <-- servo (Rint = 4 pres, Cint 110p, 40p reservoir, ota_servo) <-- fltp/fltn
+                       Cdsl 5p -||- CHdsl <-- servo (Rint = 4 pres, Cint 110p, 80p reservoir, ota_servo) <-- fltp/fltn
 
 Ports and pins
 --------------
@@ -153,7 +153,7 @@ absolute maximum beyond the operating range. Within it:
 - the outputs swing rail to rail in class AB, and the differential output's
   DC must stay within 50 mV of zero for the gain to hold, because Rfb's
   pseudo-resistors conduct steeply beyond about 0.1 V;
-- the voltage across Rfb at the clock edges stays at or under 233 mV at
+- the voltage across Rfb at the clock edges stays at or under 183 mV at
   every corner at 500 mV of offset (spike row), below where Rfb and its well
   junction start to conduct.
 
@@ -167,7 +167,7 @@ Error budget
 
 Gain, at 100 Hz and 1 mV on 300 mV of offset, in dB against 40 dB. The
 terms are the model's, each from a block run at the corner (model bench in
-the CI run of commit 07bb0a2, extracted core; the release run of commit
+the CI run of commit 0343da5, extracted core; the release run of commit
 2522c89 gave the same terms); the transistor gain is the gain bench in the
 same run at trim code 0.
 
@@ -203,21 +203,21 @@ same run at trim code 0.
      - 0.000
      - 0.000
      - -0.005
-     - model, Rfb chord 1059, 88420, 8.76 GOhm
+     - model, Rfb chord 1059, 89060, 8.76 GOhm
    * - model gain
      - 39.882
      - 39.890
      - 39.922
      - model bench
    * - transistor gain, trim code 0
-     - 39.874
-     - 39.878
-     - 39.873
+     - 39.871
+     - 39.876
+     - 39.871
      - gain bench
    * - transistors against the model (edge charge, not modelled)
-     - -0.008
-     - -0.012
-     - -0.049
+     - -0.011
+     - -0.014
+     - -0.051
      - model_gain row
 
 After trim: every trim search ended at code -15 (below). At code -15 the
@@ -228,7 +228,7 @@ was not run at slow or fast, and the model has no trim term.
 
 Ripple at 4 kHz, fitted amplitude before the filter referred to the input
 by the model's gain, mV, over the six mismatch samples of each corner (ripple
-bench in the CI run of commit 07bb0a2, extracted core; the table by sample is
+bench in the CI run of commit 0343da5, extracted core; the table by sample is
 ``runs/ci/ripple_samples.csv``):
 
 .. list-table::
@@ -239,29 +239,29 @@ bench in the CI run of commit 07bb0a2, extracted core; the table by sample is
      - After trim (code)
      - Samples with a figure
    * - typical
-     - 0.157 to 0.174
-     - 0.110 to 0.156 (-15 on each)
-     - 4 of 6
+     - 0.165 to 0.181
+     - 0.113 to 0.228 (-15 on each)
+     - 5 of 6
    * - slow
-     - search at 27 C and 3.3 V: 0.141 to 0.248 after trim at -15
+     - search at 27 C and 3.3 V: 0.147 to 0.250 after trim at -15
      - none at the corner's own conditions
      - 0 of 6
    * - fast
-     - 0.147 to 0.152
-     - 0.095 to 0.166 (-15 on each)
-     - 4 of 6
+     - 0.152 to 0.157
+     - 0.097 to 0.167 (-15 on each)
+     - 3 of 6
 
 The ripple is under a fifth of the 1 mV limit before trim. The search
 ends at a full code because the spikes' fundamental, which the trim does not
-reach, dominates what is left: in the CI run of commit 07bb0a2 the full code
-moved it by 0.011 to 0.064 mV, and raised it on one fast sample.
+reach, dominates what is left: in the CI run of commit 0343da5 the full code
+moved it by 0.011 to 0.065 mV, and raised it on two samples.
 
 Residual offset, input-referred, after the filter, from the lone servo's
 operating point with the trim code found (ripple bench, same run):
-0.45 to 1.48 uV at typical (3 of 6 samples), 0.74 to 2.06 uV at fast (4 of
+0.16 to 3.15 uV at typical (4 of 6 samples), 0.98 to 2.06 uV at fast (3 of
 6), none at slow; the stretch limit is 10 uV. It was not computed before
 trim. The output's DC in the gain runs (mean of outp - outn over the fit)
-is -0.26, -0.26 and -1.79 mV at typical, slow and fast.
+is -0.20, -0.10 and -1.78 mV at typical, slow and fast.
 
 Noise, input-referred, 0.5 to 100 Hz, uVrms. The trim does not enter it: the
 noise bench runs at code 0, and the DAC's own noise at full code was not
@@ -286,8 +286,8 @@ differential pair of sources are counted.
    * - white floor near 4 kHz, choppers held (what chopping moves away, and what is white anyway)
      - 0.381
      - 0.356
-     - 0.429
-     - noise bench, CI run of commit 07bb0a2, extracted core
+     - 0.430
+     - noise bench, CI run of commit 0343da5, extracted core
    * - servo OTA, 1/f and white, times Cdsl/Cin
      - 0.324
      - 0.306
@@ -346,7 +346,7 @@ Curves
 
    Input-referred noise density at typical: the held-chopper white floor
    near 4 kHz drawn flat across the band, the lone servo's spectrum referred
-   through Cdsl/Cin (.noise, CI run of commit 07bb0a2), Rint's share of it
+   through Cdsl/Cin (.noise, CI run of commit 0343da5), Rint's share of it
    and the electrodes (model). The main OTA's load term (0.447 uVrms, from
    the ota_noise_split bench) is not drawn.
 
@@ -354,14 +354,14 @@ Curves
 
    Output of the gain bench at the typical corner, 1 mV at 100 Hz on 300 mV
    of electrode offset, with the fitted tone (extracted core, CI run of
-   commit 07bb0a2, 39.874 dB). The narrow spikes at the clock edges appear only with electrode
+   commit 0343da5, 39.871 dB). The narrow spikes at the clock edges appear only with electrode
    offset; the fit carries the second harmonic and the 4 kHz component as
    terms of their own.
 
 .. figure:: img/ripple_trim.png
 
    Ripple at the input before (open) and after (filled) trim on each
-   mismatch sample, CI run of commit 07bb0a2; grey samples gave no figure
+   mismatch sample, CI run of commit 0343da5; grey samples gave no figure
    (``runs/ci/ripple_samples.csv``, ``runs/ripple.md``).
 
 .. figure:: img/servo_settling.png
@@ -380,7 +380,7 @@ Curves
 
    Loop gain of the main OTA in the channel with the choppers held, by
    voltage and current injection (differential) and from the common-mode
-   reference's response (CMFB), extracted core, CI run of commit 07bb0a2. The rise of
+   reference's response (CMFB), extracted core, CI run of commit 0343da5. The rise of
    the differential curve above a few megahertz, past its crossing, was not
    traced.
 
@@ -394,7 +394,7 @@ The main OTA, the unit chopper and the trim DAC are drawn by one gdstk
 script each (``layout/``) from the PDK's PCells. Each passes the PDK's
 KLayout DRC with no error and an LVS match, and holds one row of its own on
 its extracted netlist (``signoff/ota.toml``, ``chopper.toml``,
-``trimdac.toml``; figures from the CI run of commit 07bb0a2). The pictures
+``trimdac.toml``; figures from the CI run of commit 0343da5). The pictures
 are drawn from the GDS by ``make layout_plots``.
 
 .. list-table::

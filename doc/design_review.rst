@@ -100,8 +100,8 @@ The channel plan was reviewed before design work by reading the specification an
    * - 18
      - Every edge with electrode offset. Cdsl draws about 6 pC a side at each edge from the servo output, which drooped by 43 % and put 0.9 to 1.0 V on the output.
      - serious
-     - A 40 pF reservoir across the servo outputs and an output stage four times as wide.
-     - spike bench: droop 12.2 % and 141 mV across Rfb at 300 mV, typical; gain at fast 39.874 dB (commit e82bb40).
+     - A reservoir across the servo outputs, first 40 pF and then 80 pF, and an output stage four times as wide. At 40 pF the droop's edges on the servo's summing nodes were rectified by Rint's end units at slow and 500 mV and walked the output (``doc/failures.rst``).
+     - spike bench: droop 12.2 % and 141 mV across Rfb at 300 mV, typical, with 40 pF (commit e82bb40); with 80 pF 7.3 % and 111.9 mV, and offset_500mv met at slow, 0.0341 dB (CI run of commit 0343da5).
    * - 19
      - Ripple row. The ripple was referred by a fixed 100, the trim was a line, the bracket check was gone, and only the untrimmed run was checked for settling.
      - serious

@@ -477,4 +477,5 @@ resistors a hundred times larger the drift was the same.
 *Fix:* the reservoir across the servo outputs goes from 40 to 80 pF. The
 droop falls from about 12 % to 7.3 %, the summing-node edges to -42 to
 +89 mV, and the servo output's drift from 12 uV to 0.13 uV a clock period
-(``runs/offset500.md``).
+(``runs/offset500.md``). The CI run of commit 0343da5 measured offset_500mv
+at slow: 0.0341 dB.

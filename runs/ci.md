@@ -155,3 +155,27 @@ fast; supply current 70.99 uA. The ripple row had a figure on eight of
 eighteen samples (nine before): typical 0.110 to 0.156 mV on four, fast 0.095
 to 0.166 mV on four, none at slow (`runs/ci/ripple_samples.csv`). offset500 at
 slow was refused again, with a drift to -11.08 mV.
+
+## CI run of commit 0343da5
+
+`.ci/run` on a clean clone of commit 0343da5 with `../shared` beside it,
+empty HOME, on this machine (8 cores), 2026-12-24 from 03:29 UTC. The tree
+adds to 07bb0a2 the servo's 80 pF reservoir (with opstart regenerated) and
+records. Last line of the channel: SIGNOFF OPEN, with spec 13 of 14 items
+passed (ripple open); the three drawn blocks SIGNOFF PASS; exit status 0;
+111 tests passed; both faults caught.
+
+| Measure | This run |
+|---|---|
+| CI wall time | 2474 s (41.2 min) |
+| Longest single run | the channel's spec check, 2381 s, inside which the ripple samples and the gain and model runs take about 30 minutes each under load |
+| CPU time (user, from `time`) | 255.4 min |
+
+Changes of figure against 07bb0a2: offset_500mv is measured at slow for the
+first time, 0.0341 dB (39.880 dB at 0 mV, 39.914 dB at 500 mV), met; gain
+39.871 / 39.876 / 39.871 dB; pm_servo differential 93.73 / 93.88 / 93.56
+deg; spike at most 182.5 mV (was 231.8); model_gain 0.011 / 0.014 / 0.051
+dB. The ripple row had a figure on eight of eighteen samples (typical 0.113
+to 0.228 mV on five, fast 0.097 to 0.167 mV on three, none at slow). The
+pending row of offset_500mv, kept in this run's tree until a full run
+recorded the figure, was removed after it.
