@@ -179,3 +179,12 @@ dB. The ripple row had a figure on eight of eighteen samples (typical 0.113
 to 0.228 mV on five, fast 0.097 to 0.167 mV on three, none at slow). The
 pending row of offset_500mv, kept in this run's tree until a full run
 recorded the figure, was removed after it.
+
+## CI run of commit aa46c7a
+
+`.ci/run` on a clean clone of commit aa46c7a (the records of 0343da5, with
+offset_500mv's pending row removed), 2026-12-24 from 04:12 UTC: the channel
+SIGNOFF OPEN (spec 13 of 14 items, ripple open), the drawn blocks SIGNOFF
+PASS, exit status 0, 111 tests passed; 45.3 min wall, 283.1 CPU-min (user),
+the channel's spec check 2618 s. Its values equal those of 0343da5 in
+`runs/ci/`.
