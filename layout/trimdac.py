@@ -18,6 +18,12 @@ VIA2 = (29, 0)
 M3 = (30, 0)
 M3_PIN = (30, 2)
 M3_TEXT = (30, 25)
+VIA3 = (49, 0)
+M4 = (50, 0)
+VIA4 = (66, 0)
+M5 = (67, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
 NWELL = (31, 0)
 TGO = (44, 0)
 
@@ -28,6 +34,12 @@ WIRE = 0.4
 STUB = 0.29
 CUT = 0.19
 GAP = 1.0
+
+# gate filter: eighty rhigh segments in series, four mim squares in parallel
+FILTER_SEGMENTS = 80
+SEGMENT_PITCH = 1.4
+CAP_SIDE = 70.0
+CAP_PITCH = 72.6
 
 # device variants, drawn by the kit's pcells
 VARIANTS = {
@@ -43,6 +55,8 @@ VARIANTS = {
     "nmirror": ("nmosHV", {"w": "2u", "l": "8u", "ng": "1"}),
     "punit": ("pmosHV", {"w": "2u", "l": "8u", "ng": "1"}),
     "rstep": ("rppd", {"w": "1u", "l": "91.5u", "b": "0"}),
+    "rfilter": ("rhigh", {"w": "0.5u", "l": "140u", "b": "0"}),
+    "cfilter": ("cmim", {"w": "70u", "l": "70u"}),
     "ntap": ("ntap1", {"w": "1u", "l": "1u"}),
     "ptap": ("ptap1", {"w": "1u", "l": "1u"}),
 }
@@ -148,7 +162,7 @@ def main(out_path):
         pmos.append(Device("pinv", ["vdd", f"t{bit}b"], [f"t{bit}"]))
     pmos.append(Device("ntap", ["vdd"]))
     for bit in "3210":
-        pmos.append(switch(f"t{bit}b", "vbu", f"g{bit}"))
+        pmos.append(switch(f"t{bit}b", "vbf", f"g{bit}"))
         pmos.append(switch(f"t{bit}", "vdd", f"g{bit}"))
         if bit in "20":
             pmos.append(Device("ntap", ["vdd"]))
@@ -182,10 +196,11 @@ def main(out_path):
             ("aux", "tail", aux)]
 
     nets = PORTS + ["t4b", "t3b", "t2b", "t1b", "t0b", "ibr", "nd", "nt", "vbt", "tail",
-                    "da", "db", "vbu", "g3", "g2", "g1", "g0", "sum"]
+                    "da", "db", "vbu", "vbf", "g3", "g2", "g1", "g0", "sum"]
     column_x = {net: 0.4 + i * TRACK_PITCH for i, net in enumerate(nets)}
     x_start = column_x[nets[-1]] + 3.0
     track_ys = {net: [] for net in nets}
+    via3_ys = {}
 
     def channel(stubs, y_base, downward):
         # stubs: (x, y_from, net); tracks are laid from y_base away from the row
@@ -278,6 +293,59 @@ def main(out_path):
             rect(top, NWELL, x0, y_row - 0.9, row_right - GAP + 1.2, y_row + height + 0.9)
         y = y_top + 1.5
 
+    # filter resistor, a serpentine of straight segments
+    resistor = pcells["rfilter"]
+    pads = sorted(boxes(resistor, M1), key=lambda b: b[1])
+    low_pad, high_pad = pads[0], pads[-1]
+    y_row = y + 2.4 + 2 * TRACK_PITCH
+    segment_x = [x_start + i * SEGMENT_PITCH for i in range(FILTER_SEGMENTS)]
+    for i, x in enumerate(segment_x):
+        top.add(gdstk.Reference(resistor, (x, y_row)))
+        if i + 1 < FILTER_SEGMENTS:
+            pad = high_pad if i % 2 == 0 else low_pad
+            rect(top, M1, x + pad[0], y_row + pad[1], segment_x[i + 1] + pad[2], y_row + pad[3])
+    pad_y = y_row + (low_pad[1] + low_pad[3]) / 2
+    pad_x = (low_pad[0] + low_pad[2]) / 2
+    channel([(segment_x[0] + pad_x, pad_y, "vbu"), (segment_x[-1] + pad_x, pad_y, "vbf")],
+            y_row + low_pad[1] + 0.4, True)
+    resistor_top = y_row + high_pad[3]
+
+    # filter capacitor, bottom plates on vdd
+    capacitor = pcells["cfilter"]
+    x_cap = segment_x[-1] + 8.0
+    y_cap = y_row
+    for column in range(2):
+        for row in range(2):
+            top.add(gdstk.Reference(capacitor, (x_cap + column * CAP_PITCH, y_cap + row * CAP_PITCH)))
+    # plates joined by narrow bridges, so that no metal grows wider than one plate
+    span = CAP_PITCH + CAP_SIDE
+    for offset in (20.0, CAP_PITCH + 30.0):
+        rect(top, M5, x_cap + offset, y_cap - 0.6, x_cap + offset + 4.0, y_cap + span + 0.6)
+        rect(top, M5, x_cap - 0.6, y_cap + offset, x_cap + span + 0.6, y_cap + offset + 4.0)
+        rect(top, TOPMETAL1, x_cap + offset, y_cap + 0.35, x_cap + offset + 4.0, y_cap + span - 0.35)
+        rect(top, TOPMETAL1, x_cap + 0.35, y_cap + offset, x_cap + span - 0.35, y_cap + offset + 4.0)
+
+    # plates down to metal4
+    y_vdd = y_cap - 3.0
+    y_vbf = y_cap - 6.0
+    rect(top, M5, x_cap + 10.0, y_vdd - 1.0, x_cap + 16.0, y_cap)
+    rect(top, M5, x_cap + 40.0, y_vbf - 1.5, x_cap + 48.0, y_vbf + 1.5)
+    rect(top, TOPMETAL1, x_cap + 40.0, y_vbf - 1.5, x_cap + 48.0, y_cap + 1.0)
+    for i in range(3):
+        vx = x_cap + 42.0 + i * 1.5
+        rect(top, TOPVIA1, vx - 0.21, y_vbf - 0.21, vx + 0.21, y_vbf + 0.21)
+    wire_ends = {"vdd": (y_vdd, x_cap + 10.5), "vbf": (y_vbf, x_cap + 40.5)}
+    for net, (wire_y, x_end) in wire_ends.items():
+        rect(top, M4, column_x[net] - 0.2, wire_y - 0.3, x_end + 5.0, wire_y + 0.3)
+        for i in range(8):
+            vx = x_end + 0.3 + i * 0.6
+            rect(top, VIA4, vx - CUT / 2, wire_y - CUT / 2, vx + CUT / 2, wire_y + CUT / 2)
+        cx = column_x[net]
+        rect(top, VIA3, cx - CUT / 2, wire_y - CUT / 2, cx + CUT / 2, wire_y + CUT / 2)
+        track_ys[net].append(wire_y)
+        via3_ys.setdefault(net, []).append(wire_y)
+    y = max(resistor_top, y_cap + span + 0.6) + 1.5
+
     # columns
     for net in nets:
         ys = track_ys[net]
@@ -289,7 +357,8 @@ def main(out_path):
             hi = max(hi, y)
         rect(top, M3, cx - WIRE / 2, lo - 0.3, cx + WIRE / 2, hi + 0.3)
         for t in ys:
-            rect(top, VIA2, cx - CUT / 2, t - CUT / 2, cx + CUT / 2, t + CUT / 2)
+            if t not in via3_ys.get(net, []):
+                rect(top, VIA2, cx - CUT / 2, t - CUT / 2, cx + CUT / 2, t + CUT / 2)
         if net in PORTS:
             rect(top, M3_PIN, cx - WIRE / 2, hi - 0.7, cx + WIRE / 2, hi + 0.3)
             top.add(gdstk.Label(net, (cx, hi - 0.2), layer=M3_TEXT[0], texttype=M3_TEXT[1]))

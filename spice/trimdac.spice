@@ -63,9 +63,21 @@ xmn4 vbu db vss vss sg13_hv_nmos w=2u l=8u
 * 27.4 na, vsg 0.70 v, gm/id 15.5, same device as every unit
 xmr vbu vbu vdd vdd sg13_hv_pmos w=2u l=8u
 
+* unit gate filter
+* 35 mohm and 29.4 pf with xmr's 1/gm give 134 hz at typical and 208 hz at the fast end,
+* where rhigh loses a quarter and the mim a tenth. above the corner the resistor's noise falls
+* as 1/(c sqrt(r)), about 0.15 pa/rthz at the output at 4 khz. no dc flows, so the lsb is kept.
+* eighty 140u segments in layout, their sum here
+xrf vbu vbf vss rhigh w=0.5u l=11200u b=0
+* four 70u squares, under the mim's 75u limit, bottom plate on vdd
+xcf1 vbf vdd cap_cmim w=70u l=70u
+xcf2 vbf vdd cap_cmim w=70u l=70u
+xcf3 vbf vdd cap_cmim w=70u l=70u
+xcf4 vbf vdd cap_cmim w=70u l=70u
+
 * bit 3, 8 units
-* each group's gate is tied to the reference or lifted to vdd, so an off unit carries no current
-xms3 g3 t3b vbu vdd sg13_hv_pmos w=1u l=0.45u
+* each group's gate is tied to the filtered reference or lifted to vdd, so an off unit carries no current
+xms3 g3 t3b vbf vdd sg13_hv_pmos w=1u l=0.45u
 xmo3 g3 t3 vdd vdd sg13_hv_pmos w=1u l=0.45u
 xmu1 sum g3 vdd vdd sg13_hv_pmos w=2u l=8u
 xmu2 sum g3 vdd vdd sg13_hv_pmos w=2u l=8u
@@ -77,7 +89,7 @@ xmu7 sum g3 vdd vdd sg13_hv_pmos w=2u l=8u
 xmu8 sum g3 vdd vdd sg13_hv_pmos w=2u l=8u
 
 * bit 2, 4 units
-xms2 g2 t2b vbu vdd sg13_hv_pmos w=1u l=0.45u
+xms2 g2 t2b vbf vdd sg13_hv_pmos w=1u l=0.45u
 xmo2 g2 t2 vdd vdd sg13_hv_pmos w=1u l=0.45u
 xmu9 sum g2 vdd vdd sg13_hv_pmos w=2u l=8u
 xmu10 sum g2 vdd vdd sg13_hv_pmos w=2u l=8u
@@ -85,13 +97,13 @@ xmu11 sum g2 vdd vdd sg13_hv_pmos w=2u l=8u
 xmu12 sum g2 vdd vdd sg13_hv_pmos w=2u l=8u
 
 * bit 1, 2 units
-xms1 g1 t1b vbu vdd sg13_hv_pmos w=1u l=0.45u
+xms1 g1 t1b vbf vdd sg13_hv_pmos w=1u l=0.45u
 xmo1 g1 t1 vdd vdd sg13_hv_pmos w=1u l=0.45u
 xmu13 sum g1 vdd vdd sg13_hv_pmos w=2u l=8u
 xmu14 sum g1 vdd vdd sg13_hv_pmos w=2u l=8u
 
 * bit 0, 1 unit
-xms0 g0 t0b vbu vdd sg13_hv_pmos w=1u l=0.45u
+xms0 g0 t0b vbf vdd sg13_hv_pmos w=1u l=0.45u
 xmo0 g0 t0 vdd vdd sg13_hv_pmos w=1u l=0.45u
 xmu15 sum g0 vdd vdd sg13_hv_pmos w=2u l=8u
 

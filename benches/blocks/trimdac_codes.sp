@@ -16,6 +16,10 @@ iin dr 0 8u
 vlev gi dr 1.2
 xin dr gi vdd vdd sg13_hv_pmos w=300u l=2u ng=10
 
+* a 1e16 ohm shunt on every node lets the extracted gate filter's eighty segments
+* converge when a group gate moves from vdd to vbf; it moves no current above 0.3 fa
+.option rshunt=1e16
+
 .control
 set num_threads=1
 op
