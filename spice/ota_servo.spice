@@ -93,4 +93,18 @@ xmcb cmy vcm ctb ctb sg13_hv_pmos w=4u l=8u
 xmcx cmx cmx vss vss sg13_hv_nmos w=6.25u l=100u
 xmcy cmy cmy vss vss sg13_hv_nmos w=6.25u l=100u
 
+* estimated wire loads at 0.1 ff/um
+* folding nodes 100 um across the pair's 20 fingers, cmfb sense and mirror
+* 100 um, class-ab gates and outputs 50 um inside the block
+cwfp fp vss 10f
+cwfn fn vss 10f
+cwcms cms vss 10f
+cwcmx cmx vss 10f
+cwap ap vss 5f
+cwan an vss 5f
+cwbp bp vss 5f
+cwbn bn vss 5f
+cwoutp outp vss 5f
+cwoutn outn vss 5f
+
 .ends
