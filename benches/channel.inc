@@ -10,20 +10,24 @@ vsupply vdd 0 pwl(0 {vdd*(1-ramp)} 10u {vdd})
 iref vdd ibias dc 1u
 
 * clock through 1 kohm, high (phase 1) from t = 0
-vclock clocksource 0 pulse({vdd} {vdd*held} {0.5/fch} 5n 5n {0.5/fch-5n} {1/fch})
+* t = 0 is the middle of phase 1, so the first edge comes a quarter period in
+vclock clocksource 0 pulse({vdd} {vdd*held} {0.25/fch} 5n 5n {0.5/fch-5n} {1/fch})
 rclock clocksource clk 1k
 
 * static trim code, sign and magnitude
-.param trimmag={abs(trim)}
-vt4 t4 0 {vdd*(trim<0)}
-vt3 t3 0 {vdd*(floor(trimmag/8)-2*floor(trimmag/16))}
-vt2 t2 0 {vdd*(floor(trimmag/4)-2*floor(trimmag/8))}
-vt1 t1 0 {vdd*(floor(trimmag/2)-2*floor(trimmag/4))}
-vt0 t0 0 {vdd*(trimmag-2*floor(trimmag/2))}
+.include benches/trimcode.inc
+vt4 t4 0 {vdd*trimbit4}
+vt3 t3 0 {vdd*trimbit3}
+vt2 t2 0 {vdd*trimbit2}
+vt1 t1 0 {vdd*trimbit1}
+vt0 t0 0 {vdd*trimbit0}
 
 * electrodes, 51 kohm || 47 nF each, offset and tone split between them
-vep ep 0 ac {acin} sin({vdd/2+voff/2} {amp/2} {ftone})
-ven en 0 sin({vdd/2-voff/2} {-amp/2} {ftone})
+* their dc ramps with the supply where ramp is 1
+vepdc epdc 0 pwl(0 {(vdd/2+voff/2)*(1-ramp)} 10u {vdd/2+voff/2})
+vendc endc 0 pwl(0 {(vdd/2-voff/2)*(1-ramp)} 10u {vdd/2-voff/2})
+vep ep epdc ac {acin} sin(0 {amp/2} {ftone})
+ven en endc sin(0 {-amp/2} {ftone})
 rep ep inp 51k
 cep ep inp 47n
 ren en inn 51k

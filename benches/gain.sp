@@ -9,5 +9,5 @@ kinetic-lead gain: 1 mV at 100 Hz on 300 mV of electrode offset
 .include benches/channel.inc
 .include benches/settled.inc
 
-.save v(outp) v(outn) v(xch.vgp) v(xch.vgn) v(inp) v(inn) v(ep) v(en)
+.save v(outp) v(outn) v(xch.vgp) v(xch.vgn) v(inp) v(inn) v(ep) v(en) v(xch.xtrim.vbf)
 .end

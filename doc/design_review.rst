@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel plan was reviewed before design work by reading the specification and the plan and working concrete cases through them. The table keeps each fault that was shown, with its fix and the test or run that covers it. A second review added cases 10 to 15, which changed the servo and its benches. A third review, of the channel as it first ran, added cases 16 to 27.
+The channel plan was reviewed before design work by reading the specification and the plan and working concrete cases through them. The table keeps each fault that was shown, with its fix and the test or run that covers it. A second review added cases 10 to 15, which changed the servo and its benches. A third review, of the channel as it first ran, added cases 16 to 27, and a fourth, of the extracted channel over corners and mismatch, cases 28 to 41.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +147,73 @@ The channel plan was reviewed before design work by reading the specification an
      - moderate
      - The fault is judged on the model's feedback corner from Rfb's chord at fast and 70 C.
      - ``[[fault]]`` pres_thin_oxide: 100.7 Hz for the product, 2016 Hz with the fault, against 400 Hz.
+   * - 28
+     - Ripple bench, 300 mV, every sample. The held start preset each 47 nF to the sawtooth just after an edge, 127 uV below its mean, and froze 12.6 mV of chopped-domain DC on Cfb, 99 % of the fitted ripple; the fit read the in-phase part only.
+     - serious
+     - Settled runs start in the middle of phase 1 with each 47 nF at the sawtooth's mean; the ripple is the magnitude of the fundamental.
+     - ripple bench: ``ripple_settled_mv`` and ``ripple_settled_untrimmed_mv`` (0.00016 and 0.0186 mV at typical, no mismatch); gain bench ``fch_mv`` 1.98 mV at typical (was 16.8); ``tests/test_trim.py`` (quadrature part)
+   * - 29
+     - Trim search. Rfb gives the chopped offset unity gain when settled and the polarity constant was inverted, so every search ran to -15; after a restart that offset shows about 121 times.
+     - serious
+     - The polarity comes from the run at code +15; no code worse than code 0 is kept; the row is the worse of the settled and restart states, each printed untrimmed and trimmed.
+     - ripple bench: ``ripple_mv``, ``ripple_restart_mv``, ``trim_code`` (code +8 at typical, restart 0.148 to 0.143 mV); ``tests/test_trim.py`` (both polarities, code 0 kept, a bracket that does not cross)
+   * - 30
+     - Noise at a full code. The fifteen units copied the reference chain's noise into one folding node, 4.7 pA/rtHz.
+     - serious
+     - An RC of 35 MOhm of rhigh and 29.4 pF on the units' common gate (134 Hz typical, 208 Hz fast); the noise row is also judged at codes +15 and -15.
+     - ``benches/blocks/trimdac_noise.sp`` (0.393 pA/rtHz near 4 kHz at +15, extracted); project's row ``noise_trimmed`` (0.524 uVrms at typical, +15)
+   * - 31
+     - Operating point at any code but 0. Nodesets at code 0 put nine trim DAC nodes at the wrong rail, and ngspice's transient fallback returned a state that is no DC solution.
+     - serious
+     - The trim DAC's code-dependent nodesets are expressions of the run's code; an operating point from the transient fallback is refused.
+     - ``tests/test_opstart.py``; ``kinetic_lead/gain.py`` (refusal); ripple bench on every sample (CI run)
+   * - 32
+     - Drawn OTA. The extraction couples inp to outn by 3.03 fF and inn to outp by 0.11 fF, and the ota_ac bench's loop break is bypassed by that capacitance.
+     - moderate
+     - Not yet done: outputs routed to couple alike to both sides.
+     - pending row ``ota_layout_symmetry``
+   * - 33
+     - Main OTA at fast. The NMOS cascodes sit 20 mV above saturation.
+     - moderate
+     - Not yet done: vbc lowered or derived from a replica of the output device.
+     - pending row ``ota_cascode_headroom``
+   * - 34
+     - Rfb and Rint wells. The kit's MOS model has no well-to-substrate diode, so the pres unit's well leakage is not simulated.
+     - moderate
+     - Not yet done: the kit's n-well diode on the unit's well node.
+     - pending row ``pres_well_diode``
+   * - 35
+     - Sampled load. A sampler reconnects the 2 pF at each conversion, and its kick reaches the main output through the servo.
+     - moderate
+     - Not yet done: a sampler bench with a row of the project's own (case 41).
+     - pending row ``sampler_bench``
+   * - 36
+     - Trim DAC at any code but 0. The virtual grounds' common mode walked 0.26 mV a clock period and the in-phase ripple 1 to 2.5 mV a period.
+     - serious
+     - Traced to the operating point of case 31, which the transient fallback left off its DC solution; mended with it.
+     - drift bench at typical: at most 0.008 uV a period of common-mode drift and 0.0036 mV a period of ripple drift over codes 0, +-1, +-15 (rows ``trim_cm_drift`` and ``trim_ripple_drift``)
+   * - 37
+     - Case 28's fix alone. With the mean preset and the old start, each electrode sits half a jump off its path and relaxes through 2.4 ms, past the 5 mV bound.
+     - serious
+     - The start moves to the middle of phase 1, which the ripple fit's phase reference follows.
+     - gain bench: flat period means (``mean_mv`` -0.12 mV) and ``fch_mv`` 1.98 mV at typical
+   * - 38
+     - A power-up state for the search. With the filtered gate the units take about 4 ms to settle from 0 V, and at fast Rfb·Cfb is about 1.3 ms.
+     - serious
+     - The search runs in the settled state; the restart runs preset the filtered gate and its MIMs' inner nodes to their operating-point value and fit a decay with Rfb·Cfb from the model's block runs.
+     - ripple bench ``ripple_restart_mv`` at every corner; ``tests/test_fit.py`` and ``tests/test_trim.py`` (decaying fit)
+   * - 39
+     - Case 36's check. The drift passed the three-period agreement, and the walk would take the input pair out of range within a second.
+     - serious
+     - Its own rows in the settled state at codes 0, +-1 and +-15 over ten periods.
+     - rows ``trim_cm_drift`` (at most 3 uV a period) and ``trim_ripple_drift`` (at most 0.1 mV a period)
+   * - 40
+     - CI with these fixes, priced at the measured rate, would take 72 to 90 minutes.
+     - serious
+     - Each bit on one clock period, settled runs shared between the search and the corner at typical, two restart runs a sample.
+     - ``runs/ci.md``
+   * - 41
+     - Case 35's fix. A transient cannot show the residual's shift, and precharges to opposite rails give 66 mV at the main output.
+     - moderate
+     - Not yet done (case 35).
+     - pending row ``sampler_bench``

@@ -479,3 +479,58 @@ droop falls from about 12 % to 7.3 %, the summing-node edges to -42 to
 +89 mV, and the servo output's drift from 12 uV to 0.13 uV a clock period
 (``runs/offset500.md``). The CI run of commit 0343da5 measured offset_500mv
 at slow: 0.0341 dB.
+
+Ripple read from the start's own charge
+---------------------------------------
+
+*Seen:* the ripple bench reported 0.11 to 0.23 mV at the input on the
+samples it measured (CI run of commit 0343da5), and a 1 nA error of the
+electrode preset moved the output's ripple by 9.8 mV.
+
+*Cause:* every settled run started just after a phase-1 edge, with each
+electrode's 47 nF preset to the input chopper's sawtooth there, 127 uV below
+its running mean at 300 mV. The held operating point froze that difference
+on Cfb as 12.6 mV of chopped-domain DC at the feedback node, 99 % of the
+fitted in-phase ripple. The fit also reported the in-phase part only.
+
+*Fix:* every settled run starts in the middle of phase 1, with the first
+edge a quarter period in, where the sawtooth and the triangle it puts on
+Cfb both pass their means, and each 47 nF is preset to the mean drop. The
+ripple is the magnitude of the fundamental, in-phase and quadrature
+together. The untrimmed settled ripple at typical is 0.018 mV at the input.
+
+Trim search ran the wrong way
+-----------------------------
+
+*Seen:* every search of the CI runs ended at code -15, and the fourth review
+measured that -15 added 2.76 mV of real chopped offset.
+
+*Cause:* the search took its polarity from a constant, set from runs whose
+ripple was the start charge above. In the settled state a positive code
+lowers the signed ripple (at typical, code 0 gives +0.0185 mV and +15 gives
+-0.0147 mV at the input), and the sign differs again after a restart.
+
+*Fix:* the polarity is measured at each search by the run at code +15, and
+the bracket is the full code that opposes the untrimmed ripple. A code that
+measures worse than code 0 is not kept.
+
+Common-mode walk at trim codes other than 0
+-------------------------------------------
+
+*Seen:* at any code but 0 the virtual grounds' common mode started 9.6 mV
+low and walked 0.26 mV a clock period, and the in-phase ripple drifted 1 to
+2.5 mV a period, whatever the code's sign (fourth review).
+
+*Cause:* the nodesets were written at code 0, so the trim DAC's five
+complements and four group gates started at the wrong rail. Newton, gmin
+and source stepping failed, and ngspice's transient fallback returned a
+state that is no DC solution. The walk was that state relaxing through the
+pseudo-resistors.
+
+*Fix:* the code pins, complements and group gates are written into the
+nodesets as expressions of the run's own code (``benches/trimcode.inc``),
+and a run whose operating point came from the transient fallback is
+refused. The drift bench then reads at most 0.008 uV a period of common-mode
+drift and 0.0036 mV a period of ripple drift at the output over codes 0, +-1
+and +-15 at typical. The 9.6 mV lower common mode at +-15 stays, without a walk,
+so it belongs to the DC solution; which node sets it was not traced.

@@ -14,6 +14,11 @@ MIN_POINTS_PER_PERIOD = 20
 # (benches/gain.sp; tied to it by a test). The run starts settled, so one
 # whole period of the tone after the first two clock periods is fitted
 FCH = 4000.0
+# every settled run starts in the middle of phase 1 (benches/channel.inc), so
+# the first edge, into phase 2, comes a quarter period in and the phase-1
+# edges, the ripple's phase reference, half a period after it
+FIRST_EDGE = 0.25 / FCH
+PHASE1_EDGE = FIRST_EDGE + 0.5 / FCH
 TONE_AMPLITUDE = 1e-3
 TONE_FREQ = 100.0
 TONE_WINDOW = (0.5e-3, 10.5e-3)
@@ -112,7 +117,29 @@ def fit_ripple(t, y, fch, edge, start, stop, drift=True):
     basis = np.column_stack(columns)
     root = np.sqrt(_weights(tw))
     coef, *_ = np.linalg.lstsq(basis * root[:, None], yw * root, rcond=None)
-    return {"signed": coef[0], "quadrature": coef[1], "offset": coef[2]}
+    return {"signed": coef[0], "quadrature": coef[1], "offset": coef[2],
+            "amplitude": math.hypot(coef[0], coef[1])}
+
+
+def fit_decaying_ripple(t, y, fch, edge, start, stop, tau):
+    """Fundamental of a chopping ripple that decays with time constant tau.
+
+    In-phase and quadrature parts, as fit_ripple gives them, at the window's
+    start; the offset and a drift take the rest. A tau far longer than the
+    window makes this fit_ripple.
+    """
+    if not tau > 0:
+        raise FitError(f"decay time constant {tau!r} is not positive")
+    tw, yw = _window(np.asarray(t, float), np.asarray(y, float), start, stop, 1 / fch)
+    omega = 2 * math.pi * fch
+    decay = np.exp(-(tw - start) / tau)
+    basis = np.column_stack([np.sin(omega * (tw - edge)) * decay,
+                             np.cos(omega * (tw - edge)) * decay,
+                             np.ones_like(tw), tw - (start + stop) / 2])
+    root = np.sqrt(_weights(tw))
+    coef, *_ = np.linalg.lstsq(basis * root[:, None], yw * root, rcond=None)
+    return {"signed": coef[0], "quadrature": coef[1], "offset": coef[2],
+            "amplitude": math.hypot(coef[0], coef[1])}
 
 
 def window_mean(t, y, start, stop, period):

@@ -32,7 +32,7 @@ STEP = "0.5u"
 RETRIES = ["abstol=1e-12", "reltol=1e-3", "abstol=1e-12 reltol=1e-3"]
 ELECTRODE_RUN = 0.5e-3
 # whole clock periods from mid-phase to mid-phase, clear of the edges' jumps
-ELECTRODE_WINDOW = (0.1875e-3, 0.4375e-3)
+ELECTRODE_WINDOW = (0.125e-3, 0.375e-3)
 # each electrode of benches/channel.inc: 51 kOhm || 47 nF
 R_ELECTRODE = 51e3
 C_ELECTRODE = 47e-9
@@ -56,11 +56,14 @@ def open_session(header, netlist, root, folder, params):
     return session
 
 
-def transient(session, stop, name, params):
+def transient(session, stop, name, params, extra=()):
     """One run at the given parameters; returns time, outp - outn and the log.
 
     A run that stops on 'timestep too small' at a clock edge is run again
-    with the tolerances of RETRIES in turn; each retry is printed.
+    with the tolerances of RETRIES in turn; each retry is printed. An
+    operating point that ngspice reached through its transient fallback is
+    refused, because that state need not be a DC solution. extra holds
+    (label, expression) pairs, each written to NAME_LABEL.dat.
     """
     for key, value in params.items():
         session.command(f"alterparam {key}={value}")
@@ -71,7 +74,7 @@ def transient(session, stop, name, params):
             session.command("reset")
             session.command(f"option {options}")
         try:
-            session.command(f"tran {STEP} {stop}", timeout=3600)
+            printed_text = session.command(f"tran {STEP} {stop}", timeout=3600)
             break
         except spice.SimulationError as error:
             if "timestep too small" not in str(error) or attempt == len(RETRIES):
@@ -79,6 +82,12 @@ def transient(session, stop, name, params):
         finally:
             if options:
                 session.command(f"option {session.tolerances}")
+    if "transient op" in printed_text.lower():
+        raise GainError(f"{name}: the operating point came from ngspice's transient "
+                        f"fallback, which need not be a DC solution (see {session.folder})")
+    for label, expression in extra:
+        session.command(f"let {label} = {expression}")
+        session.command(f"wrdata {name}_{label}.dat {label}")
     session.command("let diff = v(outp) - v(outn)")
     session.command(f"wrdata {name}.dat diff")
     session.command("let dropp = v(ep) - v(inp)")
@@ -108,8 +117,8 @@ def electrode_current(data, start, stop):
 
     The resistor carries the drop over 51 kOhm and the capacitor the change
     of the drop; both sides' currents are averaged. Returns the mean current
-    and the current that the run's preset assumed: its drop at t = 0 stands
-    half an edge's jump above the mean drop (benches/settled.inc).
+    and the current that the run's preset assumed: its drop at t = 0, the
+    middle of phase 1, where the sawtooth passes its mean (benches/settled.inc).
     """
     t = data[:, 0]
     currents = []
@@ -119,7 +128,7 @@ def electrode_current(data, start, stop):
         ends = np.interp([start, stop], t, drop)
         capacitor = C_ELECTRODE * (ends[1] - ends[0]) / (stop - start)
         currents.append(resistor + capacitor)
-    preset = float(np.mean(data[0, 1:])) / (R_ELECTRODE + 1 / (4 * fit.FCH * C_ELECTRODE))
+    preset = float(np.mean(data[0, 1:])) / R_ELECTRODE
     return float(np.mean(currents)), preset
 
 

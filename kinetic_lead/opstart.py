@@ -138,16 +138,47 @@ def last_point(path):
         raise OpstartError(f"{path}: a value of the last row is not a number")
 
 
+# nodes that follow the static trim code: the trim DAC's complements and its
+# group gates, which sit at vdd when off and at the unit reference when on.
+# They are written as expressions of the run's own code (the trimbit
+# parameters of benches/trimcode.inc), because nodesets at code 0 voided the
+# operating point at every other code. The code pins themselves are driven
+# by sources and get none: an expression nodeset on a top-level node that a
+# deck lacks (the residual bench's) is an error, not a warning
+TRIM_BITS = range(5)
+GROUP_BITS = range(4)
+TRIM_PINS = {f"t{bit}" for bit in TRIM_BITS}
+TRIM_REFERENCE = "xch.xtrim.vbu"
+
+
+def trim_nodes(reference):
+    """Nodeset expressions of the code-dependent nodes, given the reference's voltage."""
+    nodes = {}
+    for bit in TRIM_BITS:
+        nodes[f"xch.xtrim.t{bit}b"] = f"{{vdd*(1-trimbit{bit})}}"
+    for bit in GROUP_BITS:
+        nodes[f"xch.xtrim.g{bit}"] = f"{{trimbit{bit}*{reference:.7g}+(1-trimbit{bit})*vdd}}"
+    return nodes
+
+
 def nodesets(names, values):
     """.nodeset lines for every node voltage that a bench can name."""
-    lines = []
+    voltages = {}
     for name, value in zip(names, values):
         if name == "time" or "#" in name or name.startswith("i("):
             continue
         node = name[2:-1] if name.startswith("v(") else name
-        lines.append(f".nodeset v({node})={value:.7g}")
-    if not lines:
+        voltages[node] = value
+    if not voltages:
         raise OpstartError("no node voltages in the transient")
+    if TRIM_REFERENCE not in voltages:
+        raise OpstartError(f"the transient has no {TRIM_REFERENCE}")
+    coded = trim_nodes(voltages[TRIM_REFERENCE])
+    missing = sorted(set(coded) - set(voltages))
+    if missing:
+        raise OpstartError("the transient lacks the trim nodes " + ", ".join(missing))
+    lines = [f".nodeset v({node})={coded.get(node, f'{value:.7g}')}"
+             for node, value in voltages.items() if node not in TRIM_PINS]
     lone = []
     for line in lines:
         node, value = line[len(".nodeset v("):].split(")=")

@@ -184,8 +184,12 @@ def collect(root):
             blank = [corner if not raw[corner] else
                      f"{corner} ({wanted - len(raw[corner])} of {wanted} samples)"
                      for corner in corners if len(raw[corner]) < wanted]
+            absent = not any(raw[corner] for corner in CORNERS)
             if missed:
                 status = "missed at " + ", ".join(missed)
+            elif absent and key not in pending and not row.get("stretch"):
+                # a row added after the recorded run; the next run gives it figures
+                status = "not in the recorded run"
             elif blank:
                 status = "no figure at " + ", ".join(blank)
             else:
@@ -194,7 +198,7 @@ def collect(root):
                 status = f"stretch row, printed: {status}"
             elif key in pending:
                 status = f"open (pending): {status}"
-            elif status != "met":
+            elif status not in ("met", "not in the recorded run"):
                 raise ResultsError(f"{key}: {status}, and it is not pending")
             table.append({"config": config, "name": name, "about": row.get("about", ""),
                           "limit": limit_text(row), "figures": figures, "status": status})

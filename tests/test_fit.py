@@ -46,6 +46,28 @@ def test_ripple_sign_catches_swapped_clock_phase():
     assert swapped["signed"] == pytest.approx(-4 / math.pi * 1e-3, rel=0.02)
 
 
+def test_decaying_ripple_is_read_at_its_start_with_its_sign():
+    t = uneven_time(2e-3)
+    edge = 10e-9
+    tau = 1.3e-3
+    square = np.where(((t - edge) % 250e-6) < 125e-6, 1.0, -1.0) * np.exp(-(t - 0.5e-3) / tau)
+    right = fit.fit_decaying_ripple(t, 1e-3 * square, 4000, edge, 0.5e-3, 1.25e-3, tau)
+    double = fit.fit_decaying_ripple(t, 2e-3 * square, 4000, edge, 0.5e-3, 1.25e-3, tau)
+    swapped = fit.fit_decaying_ripple(t, 1e-3 * square, 4000, edge + 125e-6, 0.5e-3, 1.25e-3, tau)
+    assert right["signed"] == pytest.approx(4 / math.pi * 1e-3, rel=0.02)
+    assert double["amplitude"] == pytest.approx(2 * right["amplitude"], rel=1e-3)
+    assert swapped["signed"] == pytest.approx(-right["signed"], rel=0.02)
+    # the plain fit reads the window's mean amplitude, about 25 % lower here
+    plain = fit.fit_ripple(t, 1e-3 * square, 4000, edge, 0.5e-3, 1.25e-3)
+    assert plain["amplitude"] < 0.85 * right["amplitude"]
+
+
+def test_decaying_ripple_needs_a_positive_time_constant():
+    t = uneven_time(2e-3)
+    with pytest.raises(fit.FitError, match="not positive"):
+        fit.fit_decaying_ripple(t, np.sin(2 * math.pi * 4000 * t), 4000, 0, 0.5e-3, 1.25e-3, 0)
+
+
 @pytest.mark.parametrize("start, stop", [(2e-3, 7e-3), (2e-3, 11.5e-3), (2e-3, 2.5e-3)])
 def test_tone_refuses_part_or_short_window(start, stop):
     t = uneven_time(12e-3)

@@ -5,11 +5,11 @@ from kinetic_lead import gain
 
 
 def relaxing(drawn, assumed, stop=0.5e-3):
-    # each 47 nF relaxes from the preset's drop towards the drawn current's
+    # each 47 nF relaxes from the preset's mean drop towards the drawn current's
     t = np.linspace(0, stop, 2001)
     tau = gain.R_ELECTRODE * gain.C_ELECTRODE
     final = drawn * gain.R_ELECTRODE
-    start = assumed * (gain.R_ELECTRODE + 1 / (4 * gain.fit.FCH * gain.C_ELECTRODE))
+    start = assumed * gain.R_ELECTRODE
     drop = final + (start - final) * np.exp(-t / tau)
     return np.column_stack([t, drop, drop])
 

@@ -28,19 +28,50 @@ Values:
 """
 
 
+def with_trim_nodes(names, values):
+    """The held transient's names and values with the trim dac's nodes at code 0."""
+    extra = {"xch.xtrim.vbu": 2.6}
+    for bit in range(5):
+        extra[f"v(t{bit})"] = 0.0
+        extra[f"xch.xtrim.t{bit}b"] = 3.3
+    for bit in range(4):
+        extra[f"xch.xtrim.g{bit}"] = 3.3
+    return names + list(extra), values + list(extra.values())
+
+
 def test_last_point_and_nodesets(tmp_path):
     path = tmp_path / "held.raw"
     path.write_text(RAW)
     names, values = opstart.last_point(str(path))
     assert names == ["time", "v(outp)", "xch.xservo.sump", "hold", "i(vsupply)"]
     assert values[1] == pytest.approx(1.64447)
-    lines = opstart.nodesets(names, values)
+    lines = opstart.nodesets(*with_trim_nodes(names, values))
     assert ".nodeset v(outp)=1.64447" in lines
     assert ".nodeset v(xch.xservo.sump)=1.64" in lines
     # a supply current is not a node
     assert not any("vsupply" in line for line in lines)
     # the lone servo of the noise bench starts where the channel's servo stands
     assert ".nodeset v(xlone.sump)=1.64" in lines
+
+
+def test_trim_nodes_follow_the_run_code(tmp_path):
+    path = tmp_path / "held.raw"
+    path.write_text(RAW)
+    lines = opstart.nodesets(*with_trim_nodes(*opstart.last_point(str(path))))
+    # held at code 0, but written for any code: a group gate on the reference
+    # when its bit is set, a complement low
+    assert ".nodeset v(xch.xtrim.g3)={trimbit3*2.6+(1-trimbit3)*vdd}" in lines
+    assert ".nodeset v(xch.xtrim.t4b)={vdd*(1-trimbit4)}" in lines
+    # the code pins are driven by sources
+    assert not any(line.startswith(".nodeset v(t0)") for line in lines)
+    assert not any(line.startswith(".nodeset v(xch.xtrim.g0)=3.3") for line in lines)
+
+
+def test_held_transient_without_trim_nodes_is_refused(tmp_path):
+    path = tmp_path / "held.raw"
+    path.write_text(RAW)
+    with pytest.raises(opstart.OpstartError, match="xch.xtrim.vbu"):
+        opstart.nodesets(*opstart.last_point(str(path)))
 
 
 def test_truncated_raw_is_refused(tmp_path):

@@ -7,78 +7,112 @@ from kinetic_lead import trim
 
 
 def channel(offset, step):
-    """Signed ripple of a channel that is a line in the code."""
+    """Signed ripple of a channel that is a line in the code; step is its polarity."""
     calls = []
 
     def measure(code):
         calls.append(code)
-        return offset + trim.POLARITY * step * code
+        return offset + step * code
 
     return measure, calls
 
 
-@pytest.mark.parametrize("offset, expected", [
-    (0.37e-3, -3), (-0.37e-3, 3), (0.02e-3, 0), (1.43e-3, -14),
+@pytest.mark.parametrize("polarity", [1, -1])
+@pytest.mark.parametrize("offset, magnitude", [
+    (0.37e-3, 3), (-0.37e-3, 3), (0.02e-3, 0), (1.43e-3, 14),
 ])
-def test_search_keeps_the_last_code_that_has_not_crossed(offset, expected):
-    measure, calls = channel(offset, 0.1e-3)
+def test_search_finds_the_code_for_either_polarity(polarity, offset, magnitude):
+    measure, calls = channel(offset, polarity * 0.1e-3)
     code, how, tried = trim.successive_approximation(offset, measure)
+    # the code that nulls the ripple opposes it through the polarity
+    expected = -magnitude if (offset > 0) == (polarity > 0) else magnitude
     assert code == expected
-    assert how == "successive approximation"
-    # the bracket first, then at most four magnitude steps
-    assert calls[0] == (-15 if offset > 0 else 15) and len(calls) <= 5
-    assert crossed_or_equal(tried, code, offset)
+    assert how.startswith("successive approximation")
+    # polarity from +15, the bracket where it opposes the ripple, then four bits
+    assert calls[0] == 15 and len(calls) <= 6
+    assert (tried[code] > 0) == (offset > 0) or tried[code] == 0
 
 
-def crossed_or_equal(tried, code, offset):
-    # the code one lsb further has crossed zero, or the code is the full code
-    step = 1 if code >= 0 else -1
-    beyond = tried.get(code + step) if code != 0 else tried.get(-1 if offset > 0 else 1)
-    return beyond is None or (beyond > 0) != (offset > 0) or abs(code) == 15
+def test_search_takes_its_polarity_from_the_full_code_run():
+    # the same untrimmed ripple with the two polarities gives opposite codes
+    measure, _ = channel(0.55e-3, 0.1e-3)
+    up = trim.successive_approximation(0.55e-3, measure)[0]
+    measure, _ = channel(0.55e-3, -0.1e-3)
+    down = trim.successive_approximation(0.55e-3, measure)[0]
+    assert up == -down == -5
 
 
-def test_search_ends_at_full_code_when_the_bracket_does_not_cross():
+def test_search_says_when_the_bracket_does_not_cross():
     measure, calls = channel(2.0e-3, 0.1e-3)
     code, how, _ = trim.successive_approximation(2.0e-3, measure)
-    assert code == -15 and how.startswith("full code")
-    assert calls == [-15]
-    measure, _ = channel(-2.0e-3, 0.1e-3)
-    assert trim.successive_approximation(-2.0e-3, measure)[0] == 15
+    assert code == -15 and how.startswith("full code: the bracket does not cross zero")
+    assert calls == [15, -15]
+    measure, calls = channel(2.0e-3, -0.1e-3)
+    code, how, _ = trim.successive_approximation(2.0e-3, measure)
+    assert code == 15 and "does not cross" in how and calls == [15]
 
 
-def test_search_follows_the_sign_of_the_untrimmed_ripple():
-    # a flipped untrimmed sign must flip the code, not keep it
-    measure, _ = channel(0.55e-3, 0.1e-3)
-    positive = trim.successive_approximation(0.55e-3, measure)[0]
-    measure, _ = channel(-0.55e-3, 0.1e-3)
-    negative = trim.successive_approximation(-0.55e-3, measure)[0]
-    assert positive == -negative == -5
+def test_search_refuses_a_code_that_does_not_move_the_ripple():
+    with pytest.raises(trim.TrimError, match="polarity"):
+        trim.successive_approximation(0.3e-3, lambda code: 0.3e-3)
 
 
-def square_run(amplitudes, mean=0.0):
-    t = np.linspace(0, trim.RUN_STOP, 8001)
+def test_a_code_worse_than_code_0_is_not_kept():
+    assert trim.kept_code(-7, 0.2e-3, 0.3e-3) == (0, "code 0 kept: the code found measured worse")
+    assert trim.kept_code(-7, 0.3e-3, 0.2e-3) == (-7, None)
+    assert trim.kept_code(0, 0.3e-3, 0.3e-3) == (0, None)
+
+
+def square_run(amplitudes, periods, mean=0.0, tau=None, stop=None):
+    stop = stop or periods[-1][1]
+    t = np.linspace(0, stop, 12001)
     y = np.full_like(t, mean)
-    for (start, stop), amplitude in zip(trim.PERIODS, amplitudes):
-        inside = (t >= start) & (t <= stop)
-        y[inside] += amplitude * np.sign(np.sin(2 * math.pi * trim.FCH * t[inside]))
+    phase = np.sign(np.sin(2 * math.pi * trim.FCH * (t - trim.fit.PHASE1_EDGE)))
+    for (start, end), amplitude in zip(periods, amplitudes):
+        inside = (t >= start) & (t <= end)
+        y[inside] += amplitude * phase[inside]
+    if tau:
+        y = mean + (y - mean) * np.exp(-(t - periods[0][0]) / tau)
     return t, y
 
 
-def test_judged_ripple_refers_to_the_input_and_keeps_its_sign():
-    t, y = square_run([10e-3] * 3)
-    value = trim.judged_ripple(t, y, 100.0, "test")
-    assert value == pytest.approx(4 / math.pi * 10e-3 / 100, rel=0.02)
-    t, y = square_run([-20e-3] * 3)
-    assert trim.judged_ripple(t, y, 100.0, "test") == pytest.approx(-2 * value, rel=0.02)
+def test_settled_ripple_refers_to_the_input_and_keeps_its_sign():
+    t, y = square_run([10e-3] * 3, trim.SETTLED_PERIODS)
+    signed, size = trim.settled_ripple(t, y, 100.0, "test")
+    assert signed == pytest.approx(4 / math.pi * 10e-3 / 100, rel=0.02)
+    assert size == pytest.approx(signed, rel=0.02)
+    t, y = square_run([-20e-3] * 3, trim.SETTLED_PERIODS)
+    signed_back, size_back = trim.settled_ripple(t, y, 100.0, "test")
+    assert signed_back == pytest.approx(-2 * signed, rel=0.02)
+    assert size_back == pytest.approx(2 * size, rel=0.02)
 
 
-def test_judged_ripple_refuses_unsteady_periods_and_offset_means():
-    t, y = square_run([5e-3, 10e-3, 40e-3])
+def test_magnitude_takes_the_quadrature_part():
+    # a square a quarter period late has no in-phase part but its full size
+    t = np.linspace(0, trim.SETTLED_STOP, 12001)
+    y = 10e-3 * np.sign(np.sin(2 * math.pi * trim.FCH * (t - trim.fit.PHASE1_EDGE - 62.5e-6)))
+    signed, size = trim.settled_ripple(t, y, 100.0, "test")
+    assert abs(signed) < 0.02 * size
+    assert size == pytest.approx(4 / math.pi * 10e-3 / 100, rel=0.02)
+
+
+def test_settled_ripple_refuses_unsteady_periods_and_offset_means():
+    t, y = square_run([5e-3, 10e-3, 40e-3], trim.SETTLED_PERIODS)
     with pytest.raises(trim.TrimError, match="differ"):
-        trim.judged_ripple(t, y, 100.0, "test")
-    t, y = square_run([10e-3] * 3, mean=0.02)
+        trim.settled_ripple(t, y, 100.0, "test")
+    t, y = square_run([10e-3] * 3, trim.SETTLED_PERIODS, mean=0.02)
     with pytest.raises(trim.fit.FitError, match="mean"):
-        trim.judged_ripple(t, y, 100.0, "test")
+        trim.settled_ripple(t, y, 100.0, "test")
+
+
+def test_restart_ripple_is_read_at_the_window_start_through_its_decay():
+    tau = 1.3e-3
+    t, y = square_run([100e-3] * 3, trim.RESTART_PERIODS, tau=tau)
+    signed, size = trim.restart_ripple(t, y, 100.0, tau, "test")
+    assert size == pytest.approx(4 / math.pi * 100e-3 / 100, rel=0.02)
+    # without the decay's correction the periods differ by 17 % each
+    with pytest.raises(trim.TrimError, match="differ"):
+        trim.restart_ripple(t, y, 100.0, 1e3, "test")
 
 
 def test_header_needs_temperature_and_supply():
@@ -87,3 +121,23 @@ def test_header_needs_temperature_and_supply():
     assert ".temp 27" in changed and ".param vdd=3.3" in changed
     with pytest.raises(trim.TrimError):
         trim.header_at(".lib models mos_ss\n", 27, 3.3)
+
+
+NETLIST = """.subckt trimdac t4 ib op on vdd vss
+X105 vbf vdd cap_cmim l=70u w=70u
+X106 vdd vbf cap_cmim l=70u w=70u
+X107 vbu vdd cap_cmim l=70u w=70u
+.ends
+.subckt other a b
+X1 vbf b cap_cmim l=7u w=7u
+.ends
+"""
+
+
+def test_mim_inner_nodes_follow_the_netlist():
+    # only the top plates on the net, inside the named cell
+    assert trim.mim_inner_nodes(NETLIST, "trimdac", "xch.xtrim", "vbf") == ["xch.xtrim.x105.1"]
+    with pytest.raises(trim.TrimError, match="no subcircuit"):
+        trim.mim_inner_nodes(NETLIST, "missing", "xch.xtrim", "vbf")
+    with pytest.raises(trim.TrimError, match="no cap_cmim"):
+        trim.mim_inner_nodes(NETLIST, "trimdac", "xch.xtrim", "nowhere")
