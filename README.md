@@ -43,6 +43,9 @@ From the CI run of commit 0343da5 (.ci/run on a clean clone, make check). s: sig
 | channel: residual_offset | at most 10 uV | 0.1636 to 3.145 (4 of 6) s | no figure | 0.9823 to 2.062 (3 of 6) s | stretch row, printed: no figure at typical (2 of 6 samples), slow, fast (3 of 6 samples) |
 | channel: servo_corner | at most 0.5 Hz | 0.01128 s | 0.0001263 s | 1.431 s | stretch row, printed: missed at fast |
 | channel: spike | at most 800 mV | 111.9 / 182.5 s | 117.9 / 163.7 s | 100.4 / 171.9 s | met |
+| channel: trim_cm_drift | at most 3 uV | no figure |  |  | not in the recorded run |
+| channel: trim_ripple_drift | at most 0.1 mV | no figure |  |  | not in the recorded run |
+| channel: noise_trimmed | at most 1 uVrms | no figure | no figure | no figure | not in the recorded run |
 | ota: dm_margin | at least 55 deg | 89.88 x | 89.86 x | 89.91 x | met |
 | chopper: ron | at most 15 kOhm | 6.858 x | 9.768 x | 5.069 x | met |
 | trimdac: lsb | 15 to 52 nA | 27.45 x | 31.56 x | 22.84 x | met |
