@@ -5,22 +5,31 @@
 * offset without one fails
 .if (abs(vdd - 3.3) < 0.01 && abs(voff) < 0.01)
 .include benches/opstart/typical_0mv.inc
+.include benches/opstart/typical_0mv_lone.inc
 .elseif (abs(vdd - 3.3) < 0.01 && abs(voff - 0.3) < 0.01)
 .include benches/opstart/typical_300mv.inc
+.include benches/opstart/typical_300mv_lone.inc
 .elseif (abs(vdd - 3.3) < 0.01 && abs(voff - 0.5) < 0.01)
 .include benches/opstart/typical_500mv.inc
+.include benches/opstart/typical_500mv_lone.inc
 .elseif (abs(vdd - 3.0) < 0.01 && abs(voff) < 0.01)
 .include benches/opstart/slow_0mv.inc
+.include benches/opstart/slow_0mv_lone.inc
 .elseif (abs(vdd - 3.0) < 0.01 && abs(voff - 0.3) < 0.01)
 .include benches/opstart/slow_300mv.inc
+.include benches/opstart/slow_300mv_lone.inc
 .elseif (abs(vdd - 3.0) < 0.01 && abs(voff - 0.5) < 0.01)
 .include benches/opstart/slow_500mv.inc
+.include benches/opstart/slow_500mv_lone.inc
 .elseif (abs(vdd - 3.6) < 0.01 && abs(voff) < 0.01)
 .include benches/opstart/fast_0mv.inc
+.include benches/opstart/fast_0mv_lone.inc
 .elseif (abs(vdd - 3.6) < 0.01 && abs(voff - 0.3) < 0.01)
 .include benches/opstart/fast_300mv.inc
+.include benches/opstart/fast_300mv_lone.inc
 .elseif (abs(vdd - 3.6) < 0.01 && abs(voff - 0.5) < 0.01)
 .include benches/opstart/fast_500mv.inc
+.include benches/opstart/fast_500mv_lone.inc
 .endif
 
 * nodes held only by pseudo-resistors conduct near 1e-16 s at the slow corner

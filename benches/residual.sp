@@ -3,12 +3,10 @@ kinetic-lead residual: servo equilibrium input after the filter, settled on 300 
 * a lone servo driven through the filter; the fixture holds its output at the
 * preset, and kinetic_lead/residual.py finds the input at which the fixture's
 * differential current is zero from the operating points printed here
-.param voff=0.3 dvservo=0 vina=-1m vinb=1m ibservo=1u trim=0
+.param voff=0.3 dvservo=0 vina=-1m vinb=1m ibservo=1u
 .include benches/preset.inc
-* the nodesets name the trim dac's nodes by the code
-.include benches/trimcode.inc
 .include spice/servo.spice
-.include benches/opstart.inc
+.include benches/opstart_lone.inc
 .csparam vina={vina} vinb={vinb} vservo={vservo}
 
 * filter drive, the main ota's outputs

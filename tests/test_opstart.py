@@ -45,19 +45,20 @@ def test_last_point_and_nodesets(tmp_path):
     names, values = opstart.last_point(str(path))
     assert names == ["time", "v(outp)", "xch.xservo.sump", "hold", "i(vsupply)"]
     assert values[1] == pytest.approx(1.64447)
-    lines = opstart.nodesets(*with_trim_nodes(names, values))
+    lines, lone = opstart.nodesets(*with_trim_nodes(names, values))
     assert ".nodeset v(outp)=1.64447" in lines
     assert ".nodeset v(xch.xservo.sump)=1.64" in lines
     # a supply current is not a node
     assert not any("vsupply" in line for line in lines)
     # the lone servo of the noise bench starts where the channel's servo stands
-    assert ".nodeset v(xlone.sump)=1.64" in lines
+    assert ".nodeset v(xlone.sump)=1.64" in lone
+    assert not any("xlone" in line for line in lines)
 
 
 def test_trim_nodes_follow_the_run_code(tmp_path):
     path = tmp_path / "held.raw"
     path.write_text(RAW)
-    lines = opstart.nodesets(*with_trim_nodes(*opstart.last_point(str(path))))
+    lines, _ = opstart.nodesets(*with_trim_nodes(*opstart.last_point(str(path))))
     # held at code 0, but written for any code: a group gate on the reference
     # when its bit is set, a complement low
     assert ".nodeset v(xch.xtrim.g3)={trimbit3*2.6+(1-trimbit3)*vdd}" in lines
@@ -109,12 +110,19 @@ def test_selector_names_every_corner_and_offset():
     found, _, _ = opstart.corners(os.path.join(opstart.ROOT, "signoff", "channel.toml"))
     with open(os.path.join(opstart.ROOT, "benches", "opstart.inc")) as handle:
         text = handle.read()
+    with open(os.path.join(opstart.ROOT, "benches", "opstart_lone.inc")) as handle:
+        lone = handle.read()
     for corner in found:
-        assert f"abs(vdd - {corner['vdd']})" in text
+        assert f"abs(vdd - {corner['vdd']})" in text and f"abs(vdd - {corner['vdd']})" in lone
         for offset_mv in opstart.OFFSETS_MV:
             name = f"{corner['name']}_{offset_mv}mv"
             assert f".include benches/opstart/{name}.inc" in text
-            assert os.path.exists(os.path.join(opstart.ROOT, "benches", "opstart", name + ".inc"))
+            assert f".include benches/opstart/{name}_lone.inc" in text
+            assert f".include benches/opstart/{name}_lone.inc" in lone
+            assert f"{name}.inc" not in lone
+            for suffix in ("", "_lone"):
+                assert os.path.exists(os.path.join(opstart.ROOT, "benches", "opstart",
+                                                   name + suffix + ".inc"))
 
 
 def test_lone_servo_names_are_those_of_the_noise_bench():
