@@ -258,8 +258,9 @@ def readme_with(text, block):
     return head + block + tail
 
 
-RIPPLE_FIELDS = ("corner", "sample", "ripple_untrimmed_mv", "ripple_mv", "trim_code", "residual_uv",
-                 "refused_because")
+RIPPLE_FIELDS = ("corner", "sample", "ripple_untrimmed_mv", "ripple_mv",
+                 "ripple_settled_untrimmed_mv", "ripple_settled_mv", "ripple_restart_untrimmed_mv",
+                 "ripple_restart_mv", "trim_code", "residual_uv", "refused_because")
 
 
 def ripple_samples(build):
@@ -279,7 +280,7 @@ def ripple_samples(build):
                 if sep and name in RIPPLE_FIELDS:
                     figures[name] = value
             row = {"corner": corner, "sample": sample}
-            row.update({name: figures.get(name, "") for name in RIPPLE_FIELDS[2:6]})
+            row.update({name: figures.get(name, "") for name in RIPPLE_FIELDS[2:-1]})
             # the reason without the log path, which names the machine's build folder
             reason = (lines[-1] if lines else "empty log").split(", see ")[0]
             row["refused_because"] = "" if figures.get("ripple_mv") else reason

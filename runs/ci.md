@@ -188,3 +188,26 @@ SIGNOFF OPEN (spec 13 of 14 items, ripple open), the drawn blocks SIGNOFF
 PASS, exit status 0, 111 tests passed; 45.3 min wall, 283.1 CPU-min (user),
 the channel's spec check 2618 s. Its values equal those of 0343da5 in
 `runs/ci/`.
+
+## CI run of commit 0e8deac
+
+`.ci/run` on a clean clone of commit 0e8deac with `../shared` beside it,
+empty HOME, on this machine (8 cores), 2026-12-24 from 11:00 UTC; two short
+opstart generations shared the machine for about four minutes. The channel
+SIGNOFF OPEN (spec 16 of 17 items, ripple open), the drawn blocks SIGNOFF
+PASS, exit status 0, 124 tests passed, both faults caught.
+
+| Measure | This run |
+|---|---|
+| CI wall time | 6176 s (102.9 min), over the plan's 90 |
+| CPU time (user, from `time`) | 712.8 min |
+| The channel's spec check | 5961 s |
+
+Where the time went: the ripple bench's eighteen samples, each a settled
+search, the corner's settled runs away from typical and two restart runs
+(about 8 ms of channel transient a sample at typical and 11 ms at slow and
+fast), beside the gain, model and offset500 runs and the new drift bench
+(15 ms at typical). Every ripple sample gave a figure (0.036 to 1.084 mV,
+`runs/ci/ripple_samples.csv`); sample 6 misses the row in the restart
+state at typical and slow. The residual refused on every sample (the deck
+fault mended in commit 2f62744).
