@@ -31,8 +31,9 @@ STEP = "0.5u"
 # reltol 1e-3 as at 1e-4
 RETRIES = ["abstol=1e-12", "reltol=1e-3", "abstol=1e-12 reltol=1e-3"]
 ELECTRODE_RUN = 0.5e-3
-# whole clock periods from mid-phase to mid-phase, clear of the edges' jumps
-ELECTRODE_WINDOW = (0.125e-3, 0.375e-3)
+# whole clock periods from mid-phase to mid-phase, clear of the edges' jumps;
+# t = 0 is mid phase 1, so the middles fall on every half period
+ELECTRODE_WINDOW = (0.5 / fit.FCH, 1.5 / fit.FCH)
 # each electrode of benches/channel.inc: 51 kOhm || 47 nF
 R_ELECTRODE = 51e3
 C_ELECTRODE = 47e-9
