@@ -25,9 +25,12 @@ kinetic-lead restart: the chopped domain restarted with the servo settled
 .ic v(xch.xservo.xcres.1)={vservo/4}
 
 * trim dac's filtered gate at its operating point for the code
-* the ripple command adds the .ic lines of the filter's mim inner nodes,
-* whose names the extracted netlist sets
-.ic v(xch.xtrim.vbf)={vtrimgate}
+* its 29.4 pf go to vdd, so the preset is the charge: the gate starts below
+* 0 v and the supply ramp lifts it. the ripple command sets vtrimgate so
+* that the gate lands at its operating point past the ramp, and adds the
+* .ic lines of the filter's mim inner nodes, whose names the extracted
+* netlist sets
+.ic v(xch.xtrim.vbf)={vtrimgate-vdd}
 
-.save v(outp) v(outn) v(xch.vgp) v(xch.vgn) v(inp) v(inn) v(ep) v(en) v(xch.svp) v(xch.svn)
+.save v(xch.xtrim.vbf) v(outp) v(outn) v(xch.vgp) v(xch.vgn) v(inp) v(inn) v(ep) v(en) v(xch.svp) v(xch.svn)
 .end

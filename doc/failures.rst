@@ -534,3 +534,45 @@ refused. The drift bench then reads at most 0.008 uV a period of common-mode
 drift and 0.0036 mV a period of ripple drift at the output over codes 0, +-1
 and +-15 at typical. The 9.6 mV lower common mode at +-15 stays, without a walk,
 so it belongs to the DC solution; which node sets it was not traced.
+
+Restart ripple that did not move with the trim code
+----------------------------------------------------
+
+*Seen:* in the CI run of commit 0e8deac the restart state read the same
+ripple at every code: 1.07074 mV untrimmed and 1.07091 mV at code +10 on
+typical sample 6, where the code moves the settled ripple as expected.
+
+*Cause:* the trim gate filter's 29.4 pF go from the gate to vdd. The restart
+deck preset the gate to its operating-point value while vdd started at 0 V,
+so the supply ramp lifted the gate to about 5.9 V. The units were off for
+the whole record, and the filter's 1 ms time constant kept them off.
+
+*Fix:* the preset is the charge, not the voltage: the gate starts at its
+operating point less vdd, and the ramp lifts it into place. The gate cells'
+own capacitance makes the landing depend on the code (2.5766 V and 2.5842 V
+from the same preset at codes 0 and +10). So a 15 us probe through the ramp
+reads where the gate lands at each code, and the preset is moved by the
+miss. Each run checks that the gate stands within 1 mV of its operating
+point past the ramp.
+
+Trim found in the settled state, ripple left in the restart state
+-----------------------------------------------------------------
+
+*Seen:* with the gate preset mended, code +10 (the settled search's code on
+typical sample 6) gives 4.6 mV of restart ripple at the input, against
+1.06 mV at code 0. The settled search had moved the restart ripple the
+wrong way.
+
+*Cause:* the two states weigh two error sources differently. The chopped
+offset at the OTA input shows at about unity gain when settled (Rfb holds
+it), and at about Cin/Cfb, a hundred times, in the restart state. The edges'
+in-phase part is a current, and it shows through Rfb once settled but has
+not built up after a restart. The settled search nulls the sum, so the code
+it finds sets an offset equal and opposite to the edges' part. The restart
+state then shows that offset a hundred times, until Rfb.Cfb has passed
+(0.21 s at 27 C, typical, and 20 s at 0 C, slow, on sample 6). On typical sample 6 the settled ripple
+is positive at code 0 and the restart ripple negative.
+
+*Fix:* the search runs in the restart state, at 27 C and 3.3 V, with the
+same successive approximation. At its code the settled ripple is the edges'
+part, tens of microvolts at the input.

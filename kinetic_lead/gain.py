@@ -30,6 +30,13 @@ STEP = "0.5u"
 # process (doc/failures.rst); the spike bench gives the same figures at
 # reltol 1e-3 as at 1e-4
 RETRIES = ["abstol=1e-12", "reltol=1e-3", "abstol=1e-12 reltol=1e-3"]
+# the long channel runs take reltol 1e-3 where the header has 1e-4. The gain
+# bench at typical gives 39.8544 dB at both, hd2 -59.91 against -59.92 dBc
+# and fch 1.988 against 1.977 mV, in 16.7 minutes beside five other runs
+# against 36.1 minutes under the CI run's load (runs/ci.md). The drift bench
+# keeps the header's: its common-mode drift, 0.02 uV a period at 1e-4, reads
+# 0.05 at 1e-3.
+CHANNEL_RELTOL = "1e-3"
 ELECTRODE_RUN = 0.5e-3
 # whole clock periods from mid-phase to mid-phase, clear of the edges' jumps;
 # t = 0 is mid phase 1, so the middles fall on every half period
@@ -43,7 +50,8 @@ class GainError(RuntimeError):
     pass
 
 
-def open_session(header, netlist, root, folder, params):
+def open_session(header, netlist, root, folder, params, reltol=None):
+    """The gain deck in one ngspice process; reltol, where given, replaces the header's."""
     text = spice.bench_deck(os.path.join(root, DECK), header, netlist, params)
     session = spice.Session(text, "channel", folder, root=root)
     # the corner's own tolerances, restored after a retry (options outlive reset)
@@ -51,6 +59,9 @@ def open_session(header, netlist, root, folder, params):
     for key, default in (("abstol", "1e-12"), ("reltol", "1e-3")):
         found = re.findall(rf"\b{key}=(\S+)", header)
         tolerances.append(f"{key}={found[-1] if found else default}")
+    if reltol:
+        tolerances[1] = f"reltol={reltol}"
+        session.command(f"option {tolerances[1]}")
     session.tolerances = " ".join(tolerances)
     session.command("set numdgt=16")
     session.command("set wr_singlescale")
@@ -174,7 +185,8 @@ def tone_gain(session, offset_params, correction, dielec, name="gain"):
 def measure(header, netlist, root, folder, voff=0.3):
     """Preset search and tone run at one electrode offset."""
     offset_params = {"voff": voff}
-    with open_session(header, netlist, root, folder, dict(offset_params)) as session:
+    with open_session(header, netlist, root, folder, dict(offset_params),
+                      reltol=CHANNEL_RELTOL) as session:
         correction, dielec, means, _ = find_preset(session, offset_params)
         gain, mean, result, log = tone_gain(session, offset_params, correction, dielec)
     values = spice.printed(log, ["vg_peak", "vg_trough"], "tone run")

@@ -1,23 +1,37 @@
 """Trim of the chopped offset: the ripple bench's command.
 
-The search runs in the settled state at 27 C and 3.3 V, at the corner's own
-process and mismatch sample, in one ngspice process (alterparam keeps the
-sample's draw). The electrode and servo presets are found on the running
-channel as the gain bench finds them, and the untrimmed run at those presets
-gives the signed 4 kHz ripple. The full code +15 then measures which way the
-code moves the ripple; the full code that opposes the untrimmed ripple is the
-bracket, and where it does not cross zero the search ends there. Otherwise
-successive approximation sets the four magnitude bits, each on one clock
-period. A code whose three-period run is worse than code 0 is not kept.
-
-The row's figure is the magnitude of the fundamental, in-phase and
+The row's figure is the magnitude of the 4 kHz fundamental, in-phase and
 quadrature together, referred to the input by the behavioural model's gain
-at the corner, at the code found and the corner's own supply and
-temperature. It is the worse of two states: the settled state, and a restart
-of the chopped domain with the servo settled (benches/restart.sp), where the
-chopped offset shows about a hundred times until Rfb.Cfb has passed. Both
-states are printed untrimmed and trimmed. The residual offset after the
-filter comes from a lone servo's operating point (kinetic_lead.residual).
+at the corner. It is the worse of two states: the settled state, and a
+restart of the chopped domain with the servo settled (benches/restart.sp),
+as after an overload or a power-up. Both are printed untrimmed and trimmed.
+
+The two states weigh the chopped offset differently. Settled, Rfb holds the
+offset at the OTA input at about unity gain at the output, beside the edges'
+in-phase part, which is a current and shows through Rfb. Restarted, Cfb
+holds no charge yet, so for Rfb.Cfb (0.2 s at 27 C, far longer in the cold)
+the offset shows at about Cin/Cfb, a hundred times, while the edges' current
+has not yet built up across Rfb. A code that nulls the settled ripple
+therefore leaves the offset that cancels the edges' part, and the restart
+shows it a hundred times (doc/failures.rst). The search is therefore made in
+the restart state, where the offset is what the chip shows worst; at its
+code the settled ripple is the edges' part, tens of microvolts at the input.
+
+The search runs at 27 C and 3.3 V, at the corner's own process and mismatch
+sample (alterparam keeps the sample's draw within each ngspice process). The
+untrimmed restart gives the signed ripple; the full code +15 measures which
+way the code moves it; the full code that opposes it is the bracket, and
+where that does not cross zero the search ends there. Otherwise successive
+approximation sets the four magnitude bits, each on one clock period. A code
+whose three-period run is worse than code 0 is not kept.
+
+The settled state is run at 27 C and 3.3 V, untrimmed and at the code found,
+with the electrode and servo presets found on the running channel as the
+gain bench finds them. At the slow and fast corners it is judged on those
+runs (the plan's CI budget), and the restart, which dominates the row, is
+run again at the corner's own supply and temperature, untrimmed and trimmed.
+The residual offset after the filter comes from a lone servo's operating
+point (kinetic_lead.residual).
 """
 
 import argparse
@@ -45,14 +59,26 @@ TRIM_GATE = f"{TRIM_INSTANCE}.{TRIM_NET}"
 # whole clock periods from the first edge
 SETTLED_PERIODS = [(fit.FIRST_EDGE + k / FCH, fit.FIRST_EDGE + (k + 1) / FCH) for k in range(3)]
 SETTLED_STOP = SETTLED_PERIODS[-1][1]
-BIT_PERIOD = SETTLED_PERIODS[0]
-BIT_STOP = BIT_PERIOD[1]
-# the restart is fitted over three whole periods once the bias, both common
-# mode loops and the main loop have come up
-RESTART_SETTLE = 0.5e-3
-RESTART_PERIODS = [(RESTART_SETTLE + fit.FIRST_EDGE + k / FCH,
-                    RESTART_SETTLE + fit.FIRST_EDGE + (k + 1) / FCH) for k in range(3)]
+# a restart is fitted from its second clock period on: by then the bias, both
+# common-mode loops and the main loop have come up (the first period's
+# ripple is off by a sixth, the next three agree within 0.2 %, typical
+# sample 6; runs/ripple.md)
+RESTART_START = fit.FIRST_EDGE + 1 / FCH
+RESTART_PERIODS = [(RESTART_START + k / FCH, RESTART_START + (k + 1) / FCH) for k in range(3)]
 RESTART_STOP = RESTART_PERIODS[-1][1]
+# each bit of the search is decided on that one period
+BIT_PERIOD = RESTART_PERIODS[0]
+BIT_STOP = BIT_PERIOD[1]
+# every run of the command takes the channel runs' reltol (kinetic_lead.gain):
+# the untrimmed restart of typical sample 6 reads 1.0725 mV at 1e-3 against
+# 1.0742 mV at 1e-4, in 90 s against 159 s (runs/ripple.md)
+# the supply ramp couples the trim gate through its 29.4 pF to vdd: a short
+# probe past the ramp reads where the gate lands, and the gate's preset is
+# moved by the difference so that it lands at its operating point
+PROBE_AT = 15e-6
+PROBE_STOP = 20e-6
+GATE_TOLERANCE = 1e-3
+PROBES = 3
 # the three periods' input-referred ripples must agree within a tenth of
 # the row's limit
 STEADY_V = 0.1e-3
@@ -93,7 +119,7 @@ def settled_ripple(t, y, referral, label):
 
 
 def bit_ripple(t, y, referral):
-    """Input-referred signed in-phase ripple of one clock period."""
+    """Input-referred signed in-phase ripple of a restart's first fitted period."""
     return fit.fit_ripple(t, y, FCH, fit.PHASE1_EDGE, *BIT_PERIOD, drift=False)["signed"] / referral
 
 
@@ -124,8 +150,9 @@ def successive_approximation(untrimmed, measure):
 
     The full code +15 gives the polarity, how the ripple moves with the
     code; the bracket is the full code that opposes the untrimmed ripple.
-    Returns the code, how it was found and every code measured with its
-    ripple.
+    Four magnitude bits follow, and of the two codes either side of the
+    crossing the one whose ripple is nearer zero is kept. Returns the code,
+    how it was found and every code measured with its ripple.
     """
     tried = {0: untrimmed}
     if untrimmed == 0:
@@ -149,7 +176,15 @@ def successive_approximation(untrimmed, measure):
             tried[code] = measure(code)
         if not crossed(tried[code], untrimmed):
             magnitude += bit
-    return sign * magnitude, f"successive approximation ({polarity:+d} polarity)", tried
+    how = f"successive approximation ({polarity:+d} polarity)"
+    # the bits leave the last code before the ripple crosses zero; the first
+    # code past it was measured on the way (as the lowest bit not kept), and
+    # of the two the one nearer zero is taken
+    code, past = sign * magnitude, sign * (magnitude + 1)
+    if past in tried and abs(tried[past]) < abs(tried[code]):
+        code = past
+        how += ", the code past the crossing nearer zero"
+    return code, how, tried
 
 
 def kept_code(code, untrimmed, trimmed):
@@ -160,8 +195,8 @@ def kept_code(code, untrimmed, trimmed):
 
 
 def model_blocks(header, netlist, folder, root):
-    """Referral gain and Rfb.Cfb at the corner, from the model's block runs."""
-    blocks = model.block_runs(header, netlist, os.path.join(folder, "model"), root)
+    """Referral gain and Rfb.Cfb at a header's conditions, from the model's block runs."""
+    blocks = model.block_runs(header, netlist, folder, root)
     ratio, _ = model.channel_gain(blocks)
     return ratio, blocks["rfb"] * blocks["cfb"]
 
@@ -194,61 +229,148 @@ def mim_inner_nodes(netlist_text, cell, instance, net):
     return nodes
 
 
-class Corner:
-    """The settled and restart runs at one supply and temperature."""
+class Settled:
+    """Settled runs at one supply and temperature, in one ngspice process."""
 
-    def __init__(self, header, netlist, root, folder, referral, tau):
-        self.header = header
-        self.netlist = netlist
-        self.root = root
-        self.folder = folder
+    def __init__(self, header, netlist, root, folder, referral):
         self.referral = referral
-        self.tau = tau
         self.offset = {"voff": OFFSET_V}
-        self.session = gain.open_session(header, netlist, root, os.path.join(folder, "settled"),
-                                         dict(self.offset))
+        self.session = gain.open_session(header, netlist, root, folder, dict(self.offset),
+                                         reltol=gain.CHANNEL_RELTOL)
         self.correction, self.dielec, _, _ = gain.find_preset(self.session, self.offset)
-        self.gates = {}
-        self.settled_runs = {}
+        self.gate = None
+        self.runs = {}
 
     def params(self, code):
         return dict(self.offset, amp=0, trim=code, dvservo=self.correction, dielec=self.dielec)
 
     def settled(self, code):
         """Signed and magnitude ripple of the settled run at a code, run once."""
-        if code not in self.settled_runs:
+        if code not in self.runs:
             name = f"settled_{code:+d}"
             t, y, _ = gain.transient(self.session, SETTLED_STOP, name, self.params(code),
                                      extra=[("gate", f"v({TRIM_GATE})")])
-            self.gates[code] = trim_gate(self.session, name)
-            self.settled_runs[code] = settled_ripple(t, y, self.referral, name)
-        return self.settled_runs[code]
+            self.gate = trim_gate(self.session, name)
+            self.runs[code] = settled_ripple(t, y, self.referral, name)
+        return self.runs[code]
+
+    def close(self):
+        self.session.close()
+
+
+def operating_gate(header, netlist, root, folder, params):
+    """The trim gate's operating point at a header's conditions.
+
+    No DC flows through the gate filter, so the value is the same at every
+    code (2.6247 V at codes 0 and +10, typical sample 6).
+    """
+    text = spice.bench_deck(os.path.join(root, gain.DECK), header, netlist, params)
+    with spice.Session(text, "gate", folder, root=root) as session:
+        printed = session.command("op", timeout=600)
+        if "transient op" in printed.lower():
+            raise TrimError(f"the gate's operating point came from ngspice's transient "
+                            f"fallback (see {folder})")
+        session.command(f"let gateop = v({TRIM_GATE})")
+        value = spice.printed(session.command("print gateop"), ["gateop"],
+                              "gate operating point")["gateop"]
+    if not 0 < value < 4:
+        raise TrimError(f"the trim gate's operating point reads {value!r} V")
+    return value
+
+
+class Restart:
+    """Restarts of the chopped domain at one supply and temperature.
+
+    Every run starts from 0 V with uic except the servo integrator, the
+    electrodes and the trim gate (benches/restart.sp), in one ngspice process
+    so that a mismatch sample keeps its draw. The gate's preset is set, code
+    by code, so that it lands at its operating point once the supply is up.
+    """
+
+    def __init__(self, header, netlist, root, folder, referral, tau, params, gate):
+        self.referral = referral
+        self.tau = tau
+        self.params = dict(params)
+        self.gate = gate
+        self.runs = {}
+        # the gate preset's offset from the operating point, and how far the
+        # landing moves per volt of preset, carried from code to code
+        self.offset = 0.0
+        self.slope = 1.0
+        self.slope_measured = False
+        text = spice.bench_deck(os.path.join(root, RESTART_DECK), header, netlist,
+                                dict(params, vtrimgate=gate))
+        with open(netlist) as handle:
+            inner = mim_inner_nodes(handle.read(), TRIM_CELL, TRIM_INSTANCE, TRIM_NET)
+        text = text.replace("\n.end\n", "".join(f"\n.ic v({node})={{vtrimgate-vdd}}"
+                                                for node in inner) + "\n.end\n")
+        self.session = spice.Session(text, "restart", folder, root=root)
+        self.session.command("set numdgt=16")
+        self.session.command("set wr_singlescale")
+        self.session.command(f"option reltol={gain.CHANNEL_RELTOL}")
+
+    def _landing(self, code, preset, stop):
+        """Run to stop from a gate preset; returns where the gate stood past the ramp.
+
+        The step is capped at the same value in probes and runs, so that both
+        take the same steps through the ramp.
+        """
+        self.session.command(f"alterparam trim={code}")
+        self.session.command(f"alterparam vtrimgate={preset!r}")
+        self.session.command("reset")
+        self.session.command(f"tran {gain.STEP} {stop!r} 0 {gain.STEP} uic", timeout=3600)
+        log = self.session.command(f"meas tran landing find v({TRIM_GATE}) at={PROBE_AT!r}")
+        return spice.printed(log, ["landing"], "restart")["landing"]
+
+    def run(self, code, stop, name):
+        """A restart at a code to stop; returns time and outp - outn.
+
+        A short probe through the ramp reads where the gate lands from the
+        last code's preset, and the preset moves by the miss over the
+        landing's slope, measured by a second probe at the first code (the
+        gate cells' capacitance makes the landing depend on the code: 2.5766
+        and 2.5842 V from the same preset at codes 0 and +10, typical
+        sample 6; the slope was 0.975 there).
+        """
+        preset = self.gate + self.offset
+        landing = self._landing(code, preset, PROBE_STOP)
+        self.session.command("destroy all")
+        for _ in range(PROBES):
+            if abs(landing - self.gate) <= GATE_TOLERANCE / 2:
+                break
+            step = (self.gate - landing) / self.slope
+            preset += step
+            if self.slope_measured:
+                # one step on a measured slope lands well inside the
+                # tolerance, which the run itself checks
+                break
+            last = landing
+            landing = self._landing(code, preset, PROBE_STOP)
+            self.session.command("destroy all")
+            self.slope = (landing - last) / step
+            self.slope_measured = True
+        self.offset = preset - self.gate
+        landing = self._landing(code, preset, stop)
+        if abs(landing - self.gate) > GATE_TOLERANCE:
+            raise TrimError(f"{name}: the trim gate lands at {landing:.4f} V past the ramp, "
+                            f"not at its operating point {self.gate:.4f} V")
+        self.session.command("let diff = v(outp) - v(outn)")
+        self.session.command(f"wrdata {name}.dat diff")
+        self.session.command("destroy all")
+        return fit.read_wrdata(os.path.join(self.session.folder, name + ".dat"))
 
     def bit(self, code):
-        name = f"bit_{code:+d}"
-        t, y, _ = gain.transient(self.session, BIT_STOP, name, self.params(code))
+        """Signed input-referred ripple of one period after a restart at a code."""
+        t, y = self.run(code, BIT_STOP, f"bit_{code:+d}")
         return bit_ripple(t, y, self.referral)
 
     def restart(self, code):
-        if code not in self.gates:
-            raise TrimError(f"no settled run at code {code:+d} gave the trim gate's value")
-        name = f"restart_{code:+d}"
-        params = dict(self.params(code), vtrimgate=self.gates[code])
-        text = spice.bench_deck(os.path.join(self.root, RESTART_DECK), self.header,
-                                self.netlist, params)
-        with open(self.netlist) as handle:
-            inner = mim_inner_nodes(handle.read(), TRIM_CELL, TRIM_INSTANCE, TRIM_NET)
-        text = text.replace("\n.end\n", "".join(f"\n.ic v({node})={{vtrimgate}}"
-                                                for node in inner) + "\n.end\n")
-        with spice.Session(text, "restart", os.path.join(self.folder, name),
-                           root=self.root) as session:
-            session.command("set numdgt=16")
-            session.command("set wr_singlescale")
-            session.command(f"tran {gain.STEP} {RESTART_STOP} uic", timeout=3600)
-            session.command("let diff = v(outp) - v(outn)")
-            session.command(f"wrdata {name}.dat diff")
-            t, y = fit.read_wrdata(os.path.join(session.folder, name + ".dat"))
-        return restart_ripple(t, y, self.referral, self.tau, name)
+        """Signed and magnitude ripple over three periods after a restart, run once."""
+        if code not in self.runs:
+            name = f"restart_{code:+d}"
+            t, y = self.run(code, RESTART_STOP, name)
+            self.runs[code] = restart_ripple(t, y, self.referral, self.tau, name)
+        return self.runs[code]
 
     def close(self):
         self.session.close()
@@ -269,48 +391,68 @@ def main(argv=None):
         return 2
     root = os.getcwd()
     errors = (TrimError, gain.GainError, model.ModelError, fit.FitError, spice.SimulationError)
+    sessions = []
 
     try:
-        referral, tau = model_blocks(header, netlist, folder, root)
+        referral, tau = model_blocks(header, netlist, os.path.join(folder, "model"), root)
         print(f"referral_gain = {referral:.3f}")
         print(f"rfb_cfb_ms = {tau * 1e3:.4g}")
-
-        # search, settled, at 27 C and 3.3 V
         search_header = header_at(header, SEARCH_TEMP, SEARCH_VDD)
-        search = Corner(search_header, netlist, root, os.path.join(folder, "search"),
-                        referral, tau)
-        corner = search
-        try:
-            untrimmed, untrimmed_size = search.settled(0)
-            print(f"search code +0: {untrimmed * 1e3:.5f} mV")
+        if search_header == header:
+            search_referral, search_tau = referral, tau
+        else:
+            search_referral, search_tau = model_blocks(search_header, netlist,
+                                                       os.path.join(folder, "search_model"),
+                                                       root)
+            print(f"search: referral gain {search_referral:.3f}, "
+                  f"Rfb.Cfb {search_tau * 1e3:.4g} ms at {SEARCH_TEMP} C and {SEARCH_VDD} V")
 
-            def measure(code):
-                value = search.bit(code)
-                print(f"search code {code:+d}: {value * 1e3:.5f} mV")
-                return value
+        # presets and the untrimmed settled run, at 27 C and 3.3 V
+        settled = Settled(search_header, netlist, root, os.path.join(folder, "settled"),
+                          search_referral)
+        sessions.append(settled)
+        settled_untrimmed = settled.settled(0)[1]
+        presets = settled.params(0)
 
-            code, how, _ = successive_approximation(untrimmed, measure)
-            if code != 0:
-                _, found_size = search.settled(code)
-                code, refused = kept_code(code, untrimmed_size, found_size)
-                how = refused or how
-            print(f"search: {how}, code {code:+d}")
+        # the search, in the restart state at 27 C and 3.3 V
+        search = Restart(search_header, netlist, root, os.path.join(folder, "search"),
+                         search_referral, search_tau, presets, settled.gate)
+        sessions.append(search)
+        untrimmed, untrimmed_size = search.restart(0)
+        print(f"search code +0: {untrimmed * 1e3:.5f} mV")
 
-            # the corner's own supply and temperature
-            if search_header != header:
-                search.close()
-                corner = Corner(header, netlist, root, os.path.join(folder, "corner"),
-                                referral, tau)
-            settled_untrimmed = corner.settled(0)[1]
-            settled_trimmed = corner.settled(code)[1] if code != 0 else settled_untrimmed
-            restart_untrimmed = corner.restart(0)[1]
-            restart_trimmed = corner.restart(code)[1] if code != 0 else restart_untrimmed
-        finally:
-            search.close()
-            corner.close()
+        def measure(code):
+            value = search.bit(code)
+            print(f"search code {code:+d}: {value * 1e3:.5f} mV")
+            return value
+
+        code, how, _ = successive_approximation(untrimmed, measure)
+        if code != 0:
+            code, refused = kept_code(code, untrimmed_size, search.restart(code)[1])
+            how = refused or how
+        print(f"search: {how}, code {code:+d}")
+
+        settled_trimmed = settled.settled(code)[1]
+        settled.close()
+
+        # the restart at the corner's own supply and temperature
+        if search_header == header:
+            corner = search
+        else:
+            gate = operating_gate(header, netlist, root, os.path.join(folder, "corner_gate"),
+                                  dict(presets, trim=0))
+            corner = Restart(header, netlist, root, os.path.join(folder, "corner"),
+                             referral, tau, presets, gate)
+            sessions.append(corner)
+            print("ripple_settled is read at 27 C and 3.3 V, the search's runs")
+        restart_untrimmed = corner.restart(0)[1]
+        restart_trimmed = corner.restart(code)[1]
     except errors as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
+    finally:
+        for session in sessions:
+            session.close()
 
     # the residual offset is a stretch row: a refused measurement leaves its
     # figure out, which fails that row alone, and the ripple figures stand

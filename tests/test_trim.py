@@ -19,7 +19,7 @@ def channel(offset, step):
 
 @pytest.mark.parametrize("polarity", [1, -1])
 @pytest.mark.parametrize("offset, magnitude", [
-    (0.37e-3, 3), (-0.37e-3, 3), (0.02e-3, 0), (1.43e-3, 14),
+    (0.37e-3, 4), (-0.37e-3, 4), (0.33e-3, 3), (0.02e-3, 0), (1.43e-3, 14), (1.47e-3, 15),
 ])
 def test_search_finds_the_code_for_either_polarity(polarity, offset, magnitude):
     measure, calls = channel(offset, polarity * 0.1e-3)
@@ -28,9 +28,10 @@ def test_search_finds_the_code_for_either_polarity(polarity, offset, magnitude):
     expected = -magnitude if (offset > 0) == (polarity > 0) else magnitude
     assert code == expected
     assert how.startswith("successive approximation")
-    # polarity from +15, the bracket where it opposes the ripple, then four bits
+    # polarity from +15, the bracket where it opposes the ripple, then four
+    # bits; nothing is measured after them
     assert calls[0] == 15 and len(calls) <= 6
-    assert (tried[code] > 0) == (offset > 0) or tried[code] == 0
+    assert abs(tried[code]) <= min(abs(value) for value in tried.values())
 
 
 def test_search_takes_its_polarity_from_the_full_code_run():
@@ -39,6 +40,7 @@ def test_search_takes_its_polarity_from_the_full_code_run():
     up = trim.successive_approximation(0.55e-3, measure)[0]
     measure, _ = channel(0.55e-3, -0.1e-3)
     down = trim.successive_approximation(0.55e-3, measure)[0]
+    # 0.55 mV lies half way between codes 5 and 6: the tie keeps the bits' code
     assert up == -down == -5
 
 

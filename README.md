@@ -50,6 +50,14 @@ From the CI run of commit 0e8deac (.ci/run on a clean clone, make check). s: sig
 | chopper: ron | at most 15 kOhm | 6.858 x | 9.768 x | 5.069 x | met |
 | trimdac: lsb | 15 to 52 nA | 27.45 x | 31.56 x | 22.67 x | met |
 
+Ripple by state, from the CI run of commit 0e8deac (.ci/run on a clean clone, make check). Input-referred magnitude of the 4 kHz fundamental, mV, range over the samples that gave a figure, before and after trim, with the codes found; the conditions of each state are in the ripple bench's record (runs/ripple.md).
+
+| Corner | settled: before / after trim | restart: before / after trim | row (the worse): before / after trim | Codes | Samples with a figure |
+|---|---|---|---|---|---|
+| typical | 0.01492 to 0.02369 / 0.00122 to 0.00243 | 0.03538 to 1.071 / 0.03595 to 1.071 | 0.03538 to 1.071 / 0.03595 to 1.071 | +8, +9, +10, +11 | 6 of 6 |
+| slow | 0.00797 to 0.08144 / 0.00386 to 0.07411 | 0.05782 to 1.084 / 0.05787 to 1.084 | 0.05782 to 1.084 / 0.05787 to 1.084 | +8, +10, +12, +13 | 6 of 6 |
+| fast | 0.00114 to 0.00684 / 0.01814 to 0.02569 | 0.05051 to 0.8498 / 0.07206 to 0.8558 | 0.05051 to 0.8498 / 0.07206 to 0.8558 | +6, +7, +8 | 6 of 6 |
+
 <!-- end of results -->
 
 Runs outside CI, each recorded in `runs/`:
