@@ -55,13 +55,15 @@ model_long: layout
 	$(PYTHON) -m kinetic_lead.model_long build/model_long --out runs
 	$(PYTHON) -m kinetic_lead.plots --model-long runs/model_long.json --out doc/img
 
-# after a full run: copy its values into runs/ci/ and rebuild the README's
-# results table, doc/results.rst and doc/open_items.rst; RUN names the run
+# after a full run: copy its values and the open items it ran with into
+# runs/ci/ and rebuild the README's results table, doc/results.rst and
+# doc/open_items.rst; RUN names the run
 results:
 	@test -n "$(RUN)" || { echo 'make results: give RUN="CI run of commit ..."' >&2; exit 1; }
 	for config in channel $(DRAWN); do cp build/signoff/$$config/spec/values.csv runs/ci/$${config}_values.csv || exit 1; done
 	$(PYTHON) -m kinetic_lead.results --ripple-from build/signoff/channel
 	echo "$(RUN)" > runs/ci/run.txt
+	cp signoff/pending runs/ci/pending
 	$(PYTHON) -m kinetic_lead.results
 
 # the datasheet's pictures of the drawn blocks, from the GDS that make layout builds

@@ -54,14 +54,13 @@ def open_session(header, netlist, root, folder, params, reltol=None):
     """The gain deck in one ngspice process; reltol, where given, replaces the header's."""
     text = spice.bench_deck(os.path.join(root, DECK), header, netlist, params)
     session = spice.Session(text, "channel", folder, root=root)
-    # the corner's own tolerances, restored after a retry (options outlive reset)
+    # the corner's own tolerances, or reltol in their place, set after every reset
     tolerances = []
     for key, default in (("abstol", "1e-12"), ("reltol", "1e-3")):
         found = re.findall(rf"\b{key}=(\S+)", header)
         tolerances.append(f"{key}={found[-1] if found else default}")
     if reltol:
         tolerances[1] = f"reltol={reltol}"
-        session.command(f"option {tolerances[1]}")
     session.tolerances = " ".join(tolerances)
     session.command("set numdgt=16")
     session.command("set wr_singlescale")
@@ -79,11 +78,14 @@ def transient(session, stop, name, params, extra=()):
     """
     for key, value in params.items():
         session.command(f"alterparam {key}={value}")
-    session.command("reset")
     for attempt, options in enumerate([None] + RETRIES):
         if options:
             print(f"{name}: timestep too small, run again with {options}")
-            session.command("reset")
+        # reset restores the deck's own .option line, so the session's
+        # tolerances and a retry's are set after it
+        session.command("reset")
+        session.command(f"option {session.tolerances}")
+        if options:
             session.command(f"option {options}")
         try:
             printed_text = session.command(f"tran {STEP} {stop}", timeout=3600)
@@ -91,9 +93,6 @@ def transient(session, stop, name, params, extra=()):
         except spice.SimulationError as error:
             if "timestep too small" not in str(error) or attempt == len(RETRIES):
                 raise
-        finally:
-            if options:
-                session.command(f"option {session.tolerances}")
     if "transient op" in printed_text.lower():
         raise GainError(f"{name}: the operating point came from ngspice's transient "
                         f"fallback, which need not be a DC solution (see {session.folder})")

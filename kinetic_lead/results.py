@@ -2,9 +2,10 @@
 
 A CI run leaves spec/values.csv in build/signoff/NAME/ for each configuration.
 Copies of them are kept in runs/ci/ (NAME_values.csv) with run.txt, whose one
-line names the run. This script reads them with the rows' words and limits
-from the configurations in signoff/ and the open items in signoff/pending,
-and writes
+line names the run, and pending, the open items as that run's tree had them.
+This script reads them with the rows' words and limits from the
+configurations in signoff/: a row that the run missed must be open in the
+run's own pending list. It writes
 
     doc/results.rst     the datasheet's results table and the ripple by state,
                         included by the datasheet
@@ -162,7 +163,9 @@ def collect(root):
         raise ResultsError(f"runs/ci/run.txt: {error}")
     if not run or "\n" in run:
         raise ResultsError("runs/ci/run.txt must hold one line naming the run")
-    pending = read_pending(os.path.join(root, "signoff", "pending"))
+    # the statuses are those of the recorded run, judged against the open
+    # items of the tree it ran on; doc/open_items.rst gives today's
+    pending = read_pending(os.path.join(folder, "pending"))
     table = []
     from_logs = ripple_values(os.path.join(folder, "ripple_samples.csv"))
     for config in CONFIGS:

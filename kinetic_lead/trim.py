@@ -307,7 +307,6 @@ class Restart:
         self.session = spice.Session(text, "restart", folder, root=root)
         self.session.command("set numdgt=16")
         self.session.command("set wr_singlescale")
-        self.session.command(f"option reltol={gain.CHANNEL_RELTOL}")
 
     def _landing(self, code, preset, stop):
         """Run to stop from a gate preset; returns where the gate stood past the ramp.
@@ -318,6 +317,8 @@ class Restart:
         self.session.command(f"alterparam trim={code}")
         self.session.command(f"alterparam vtrimgate={preset!r}")
         self.session.command("reset")
+        # reset restores the deck's .option line
+        self.session.command(f"option reltol={gain.CHANNEL_RELTOL}")
         self.session.command(f"tran {gain.STEP} {stop!r} 0 {gain.STEP} uic", timeout=3600)
         log = self.session.command(f"meas tran landing find v({TRIM_GATE}) at={PROBE_AT!r}")
         return spice.printed(log, ["landing"], "restart")["landing"]

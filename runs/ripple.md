@@ -3,6 +3,66 @@
 The six samples a corner of the CI run of commit f9660a9 are in
 `runs/ci.md`; the runs below came before it.
 
+## The restart state and the search in it
+
+Runs of `python3 -m kinetic_lead.trim` by hand, each on the corner header
+and cells that the CI run of commit 0e8deac gave sample 6 (its
+`header.spice` and `cells.spice`, core extracted), with the sign-off
+environment set to them; sample 6 was the one that missed the row there.
+
+**The trim gate in the restart deck.** In that CI run the restart ripple
+did not move with the code (typical sample 6: 1.07074 mV at code 0, 1.07091
+mV at +10). The gate filter's 29.4 pF go to vdd, and the deck preset the
+gate to its operating point while vdd started at 0 V: the ramp lifted it to
+about 5.9 V, and the units were off through the record. Run by hand on
+commit c2e9663's restart deck with the gate's preset less vdd, the gate
+lands at 2.5766 V at code 0 and 2.5842 V at code +10, against 2.6247 V at
+its operating point, and relaxes towards it with the filter's 1 ms; the
+code now moves the restart ripple. A 15 us probe through the ramp at each
+code, and a preset moved by the miss over the landing's slope (0.975),
+put the gate within 0.2 mV of its operating point.
+
+**The settled search's code in the restart state (attempt 1 of the row's
+record).** With the gate mended, typical sample 6 reads, at the input,
+fitted on one clock period from 0.3125 ms:
+
+| code | restart ripple, signed (mV) |
+|---|---|
+| 0 | -1.0635 |
+| +10 (the settled search's code) | -4.60 (decaying to -3.85 over four periods, as the gate, preset then without the probe, drifted) |
+| -4 | -0.1635 |
+
+The settled search nulls the chopped offset plus the edges' current, which
+shows through Rfb; a restart shows that offset about a hundred times (Cin/Cfb)
+until Rfb.Cfb has passed, so the code found settled moves the restart
+ripple the wrong way (doc/failures.rst).
+
+**The search in the restart state (attempt 2).** Same sample, each corner,
+search at 27 C and 3.3 V with the restart's bits on one period each (the
+tree of commit 45dd5ea less its last two changes to the search: the code
+taken was the one before the crossing, and each code had up to three gate
+probes):
+
+| corner | search codes and signed ripple (mV) | code | settled before / after | restart before / after | ripple_mv | CPU |
+|---|---|---|---|---|---|---|
+| typical | 0: -1.0599, +15: -4.4056, -15: +2.2836, -8: +0.7188, -4: -0.1637, -6: +0.2813, -5: +0.0690 | -4 | 0.01492 / 0.02104 | 1.07063 / 0.18145 | 0.18145 | 25.6 min |
+| slow (restart at 0 C, 3.0 V) | 0: -1.0610, +15: -4.8665, -15: +2.7414, -8: +0.9621, -4: -0.0419, -6: +0.4643, -5: +0.2223 | -4 | 0.02130 / 0.02777 | 1.08385 / 0.08490 | 0.08490 | 31.8 min |
+| fast (restart at 70 C, 3.6 V) | 0: -1.0586, +15: -3.9320, -15: +1.8148, -8: +0.4724, -4: -0.2855, -6: +0.0969, -5: -0.0852 | -5 | 0.00806 / 0.01538 | 0.99169 / 0.13405 | 0.13405 | 29.0 min |
+
+The settled figures at slow and fast are read at 27 C and 3.3 V, the
+search's runs. At typical the code past the crossing (-5, +0.0690 mV)
+lies nearer zero than the code before it (-4, -0.1637 mV), so the search
+now keeps the nearer of the two, both measured on the way.
+
+**Tolerance.** The untrimmed restart of typical sample 6, 1.31 ms, reads
+1.0725 mV at reltol 1e-3 and 1.0742 mV at 1e-4 (the header's), in 90 s
+against 159 s of CPU on an idle machine; a cap of 2 us on the step took
+longer than 0.5 us. The gain bench at typical (`signoff sim` on a copy of
+the configuration with reltol 1e-3) gives 39.8544 dB, as the CI run of
+0e8deac at 1e-4, with hd2 -59.91 against -59.92 dBc and fch 1.9882 against
+1.9768 mV. The drift bench at 1e-3 reads 0.0526 uV and 0.00522 mV a period
+against 0.0196 uV and 0.00472 mV at 1e-4, so it keeps the header's.
+
 ## Mismatch samples at typical, three-point trim
 
 Run: `signoff sim signoff/channel.toml ripple --corner typical --samples 2
