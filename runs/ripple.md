@@ -41,7 +41,8 @@ ripple the wrong way (doc/failures.rst).
 search at 27 C and 3.3 V with the restart's bits on one period each (the
 tree of commit 45dd5ea less its last two changes to the search: the code
 taken was the one before the crossing, and each code had up to three gate
-probes):
+probes; every run was at the header's reltol 1e-4, as the sessions' 1e-3 was
+lost at each reset until commit c0b3cb4):
 
 | corner | search codes and signed ripple (mV) | code | settled before / after | restart before / after | ripple_mv | CPU |
 |---|---|---|---|---|---|---|
