@@ -220,41 +220,34 @@ same run at trim code 0.
      - -0.051
      - model_gain row
 
-After trim: every trim search ended at code -15 (below). At code -15 the
-gain bench gives 39.863 dB at typical, 0.011 dB under code 0 (mean 1.22 mV,
-second harmonic -56.0 dBc, 6.9 mV at 4 kHz), on a copy of commit ea412e6
-whose gain bench sets trim=-15, extracted core (``runs/gain_trim15.md``). It
-was not run at slow or fast, and the model has no trim term.
+Ripple at 4 kHz before the filter, referred to the input by the model's
+gain at the corner, in two states (table "Ripple by state" in the results
+above, from the run it names; by sample in ``runs/ci/ripple_samples.csv``):
 
-Ripple at 4 kHz, fitted amplitude before the filter referred to the input
-by the model's gain, mV, over the six mismatch samples of each corner (ripple
-bench in the CI run of commit 0343da5, extracted core; the table by sample is
-``runs/ci/ripple_samples.csv``):
+- *settled*: the chopped domain in its steady state, where Rfb holds the
+  chopped offset at about unity gain at the output, beside the edges'
+  in-phase part, a current that shows through Rfb;
+- *restart*: the chopped domain restarted from 0 V with the servo, the
+  electrodes and the trim gate at their settled values, as after an overload
+  or a power-up. Until Rfb.Cfb has passed (0.2 s at 27 C, about 20 s at 0 C,
+  slow) Cfb holds no offset charge, and the offset shows about Cin/Cfb, a
+  hundred times. This is the state that sets the row: 0.99 to 1.08 mV
+  untrimmed on sample 6, against 0.008 to 0.021 mV settled (runs by hand
+  on the CI run of commit 0e8deac's sample-6 netlists, ``runs/ripple.md``).
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Before trim
-     - After trim (code)
-     - Samples with a figure
-   * - typical
-     - 0.165 to 0.181
-     - 0.113 to 0.228 (-15 on each)
-     - 5 of 6
-   * - slow
-     - search at 27 C and 3.3 V: 0.147 to 0.250 after trim at -15
-     - none at the corner's own conditions
-     - 0 of 6
-   * - fast
-     - 0.152 to 0.157
-     - 0.097 to 0.167 (-15 on each)
-     - 3 of 6
-
-The ripple is under a fifth of the 1 mV limit before trim. The search
-ends at a full code because the spikes' fundamental, which the trim does not
-reach, dominates what is left: in the CI run of commit 0343da5 the full code
-moved it by 0.011 to 0.065 mV, and raised it on two samples.
+The trim code is found by successive approximation on the signed in-phase
+ripple in the restart state at 27 C and 3.3 V: the full code +15 gives the
+polarity, the opposing full code the bracket, four magnitude bits follow on
+one clock period each, and of the two codes either side of the zero
+crossing the nearer is kept; no code that measures worse than code 0 is
+kept. A search in the settled state nulled the offset plus the edges'
+current, and the restart then showed that offset a hundredfold (4.6 mV on
+typical sample 6 at the settled search's code, ``doc/failures.rst``). The
+row's figure is the worse of the two states at the code found, the restart
+at each corner's own supply and temperature and the settled state at 27 C
+and 3.3 V. At code -15 the gain bench gave 39.863 dB at typical, 0.011 dB
+under code 0, on a copy of commit ea412e6 whose gain bench sets trim=-15
+(``runs/gain_trim15.md``); the model has no trim term.
 
 Residual offset, input-referred, after the filter, from the lone servo's
 operating point with the trim code found (ripple bench, same run):

@@ -155,8 +155,8 @@ The channel plan was reviewed before design work by reading the specification an
    * - 29
      - Trim search. Rfb gives the chopped offset unity gain when settled and the polarity constant was inverted, so every search ran to -15; after a restart that offset shows about 121 times.
      - serious
-     - The polarity comes from the run at code +15; no code worse than code 0 is kept; the row is the worse of the settled and restart states, each printed untrimmed and trimmed.
-     - ripple bench: ``ripple_mv``, ``ripple_restart_mv``, ``trim_code`` (code +8 at typical, restart 0.148 to 0.143 mV); ``tests/test_trim.py`` (both polarities, code 0 kept, a bracket that does not cross)
+     - The polarity comes from the run at code +15; no code worse than code 0 is kept; the row is the worse of the settled and restart states, each printed untrimmed and trimmed. Because a settled search nulls the offset plus the edges' current and a restart then shows that offset a hundredfold (4.6 mV on typical sample 6, ``doc/failures.rst``), the search runs in the restart state.
+     - ripple bench: ``ripple_mv``, ``ripple_restart_mv``, ``trim_code`` (sample 6 by hand: restart 1.071 to 0.181, 1.084 to 0.085 and 0.992 to 0.134 mV at typical, slow and fast, ``runs/ripple.md``); ``tests/test_trim.py`` (both polarities, code 0 kept, a bracket that does not cross, the nearer code of the crossing)
    * - 30
      - Noise at a full code. The fifteen units copied the reference chain's noise into one folding node, 4.7 pA/rtHz.
      - serious
@@ -200,7 +200,7 @@ The channel plan was reviewed before design work by reading the specification an
    * - 38
      - A power-up state for the search. With the filtered gate the units take about 4 ms to settle from 0 V, and at fast Rfb·Cfb is about 1.3 ms.
      - serious
-     - The search runs in the settled state; the restart runs preset the filtered gate and its MIMs' inner nodes to their operating-point value and fit a decay with Rfb·Cfb from the model's block runs.
+     - The restart runs preset the filtered gate and its MIMs' inner nodes with the charge of their operating point (the gate's 29.4 pF go to vdd, which ramps), a 15 us probe per code setting the preset so that the gate lands within 1 mV of its operating point, and fit a decay with Rfb·Cfb from the model's block runs. The search itself runs in the restart state (case 29).
      - ripple bench ``ripple_restart_mv`` at every corner; ``tests/test_fit.py`` and ``tests/test_trim.py`` (decaying fit)
    * - 39
      - Case 36's check. The drift passed the three-period agreement, and the walk would take the input pair out of range within a second.

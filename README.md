@@ -67,6 +67,7 @@ Runs outside CI, each recorded in `runs/`:
 | Model response, lower / upper -3 dB corner at fltp - fltn | 0.0113 / 510 Hz typical, 0.000127 / 352 Hz slow, 1.44 / 827 Hz fast | `make model_long`, model on schematic block runs (`runs/model_long.md`) |
 | Servo settling from power-up, output DC within 50 mV, 300 / 500 mV of electrode offset | 975 / 1604 s typical, 70250 / 114500 s slow, 6.95 / 11.3 s fast | the same |
 | Model's feedback corner at fast and 70 C (planted model fault) | 100.7 Hz; 2016 Hz with the fault | `python3 -m kinetic_lead.model --feedback-check fast`, schematics, commit 2522c89 with the fix of the release run's fault command |
+| Ripple of mismatch sample 6, before / after the search in the restart state, restart state (settled state) | 1.071 / 0.181 (0.015 / 0.021) mV typical, 1.084 / 0.085 (0.021 / 0.028) slow, 0.992 / 0.134 (0.008 / 0.015) fast; codes -4, -4, -5 | `python3 -m kinetic_lead.trim` by hand on the netlists that the CI run of commit 0e8deac gave sample 6, reltol 1e-4 (`runs/ripple.md`) |
 | Crossings of the ranges, each block's shortest bench | no block misses its bar at five crossings | `make crossings`, schematics (`runs/crossings.md`) |
 | Ripple on 50 mismatch samples at typical | not run (about 12 CPU-hours) | `make ripple50`, listed in `signoff/pending` |
 | Baseband noise after the main OTA's chopper, at the channel input, 0.5 to 100 Hz | 0.447 / 0.421 / 0.490 uVrms typical / slow / fast | `signoff sim signoff/channel.toml ota_noise_split --schematic`, commit 35a914f (`runs/noise.md`) |
