@@ -55,6 +55,14 @@ search's runs. At typical the code past the crossing (-5, +0.0690 mV)
 lies nearer zero than the code before it (-4, -0.1637 mV), so the search
 now keeps the nearer of the two, both measured on the way.
 
+**The search as it stands (commit e3fa230).** Typical sample 6 again, the
+same netlists, reltol 1e-3 in effect: search codes 0: -1.0583, +15:
+-4.4035, -15: +2.2838, -8: +0.7206, -4: -0.1616, -6: +0.2825, -5: +0.0699
+mV; the code past the crossing is nearer zero, so code -5. Settled 0.01460
+/ 0.02290 mV, restart 1.06897 / 0.04874 mV, ripple_mv 0.04874; 11.5
+CPU-minutes with three other runs on the machine (against 25.6 for the run
+above at 1e-4 with up to three gate probes a code).
+
 **Tolerance.** The untrimmed restart of typical sample 6, 1.31 ms, reads
 1.0725 mV at reltol 1e-3 and 1.0742 mV at 1e-4 (the header's), in 90 s
 against 159 s of CPU on an idle machine; a cap of 2 us on the step took
