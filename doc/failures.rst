@@ -576,3 +576,21 @@ is positive at code 0 and the restart ripple negative.
 *Fix:* the search runs in the restart state, at 27 C and 3.3 V, with the
 same successive approximation. At its code the settled ripple is the edges'
 part, tens of microvolts at the input.
+
+Timestep too small at the first clock edge on one sample and code
+-----------------------------------------------------------------
+
+*Seen:* in the CI run of commit e3fa230, typical sample 5's settled run at
+code +2 stopped at its first clock edge (62.5 us, "trouble with node
+xch.fbp") under every retry of the tolerances, and the sample gave no
+figure; seventeen samples gave figures.
+
+*Cause:* not traced into the device models. At reltol 1e-3 the session's
+retry "reltol=1e-3" changed nothing, and the same edge also stopped at
+reltol 1e-4, with method=trap, maxord=1, trtol=7 and chgtol=1e-15.
+
+*Fix:* the retries skip settings that change nothing and include the
+header's reltol 1e-4, and the last retry caps the step at 0.1 us, a fifth
+of the usual. At that step the run passes the edge: 0.0129 mV of settled
+ripple at the input, in 210 s (runs/ripple.md). The restart runs have the
+same retries.

@@ -29,7 +29,29 @@ STEP = "0.5u"
 # do changes with the tolerances and even with the runs before them in the
 # process (doc/failures.rst); the spike bench gives the same figures at
 # reltol 1e-3 as at 1e-4
-RETRIES = ["abstol=1e-12", "reltol=1e-3", "abstol=1e-12 reltol=1e-3"]
+RETRIES = ["abstol=1e-12", "reltol=1e-3", "reltol=1e-4", "abstol=1e-12 reltol=1e-3",
+           "abstol=1e-12 reltol=1e-4"]
+
+
+def retries(tolerances):
+    """The retry settings that change something against the session's tolerances."""
+    held = set(tolerances.split())
+    return [options for options in RETRIES if not set(options.split()) <= held]
+
+
+# the last retry caps the step at a fifth: typical sample 5 of the CI run of
+# commit e3fa230 stopped at its first clock edge at code +2 under every
+# tolerance of RETRIES and under method=trap, maxord=1, trtol=7 and
+# chgtol=1e-15, and passed it with the step at 0.1 us (runs/ripple.md)
+FINE_STEP = "0.1u"
+
+
+def run_settings(tolerances):
+    """(options, step) of the first run and of each retry, in turn."""
+    return ([(None, STEP)] + [(options, STEP) for options in retries(tolerances)]
+            + [(None, FINE_STEP)])
+
+
 # the long channel runs take reltol 1e-3 where the header has 1e-4. The gain
 # bench at typical gives 39.8544 dB at both, hd2 -59.91 against -59.92 dBc
 # and fch 1.988 against 1.977 mV, in 16.7 minutes beside five other runs
@@ -71,16 +93,18 @@ def transient(session, stop, name, params, extra=()):
     """One run at the given parameters; returns time, outp - outn and the log.
 
     A run that stops on 'timestep too small' at a clock edge is run again
-    with the tolerances of RETRIES in turn; each retry is printed. An
+    with each setting of RETRIES that differs from the session's tolerances,
+    in turn; each retry is printed. An
     operating point that ngspice reached through its transient fallback is
     refused, because that state need not be a DC solution. extra holds
     (label, expression) pairs, each written to NAME_LABEL.dat.
     """
     for key, value in params.items():
         session.command(f"alterparam {key}={value}")
-    for attempt, options in enumerate([None] + RETRIES):
-        if options:
-            print(f"{name}: timestep too small, run again with {options}")
+    settings = run_settings(session.tolerances)
+    for attempt, (options, step) in enumerate(settings):
+        if attempt:
+            print(f"{name}: timestep too small, run again with {options or 'step ' + step}")
         # reset restores the deck's own .option line, so the session's
         # tolerances and a retry's are set after it
         session.command("reset")
@@ -88,10 +112,10 @@ def transient(session, stop, name, params, extra=()):
         if options:
             session.command(f"option {options}")
         try:
-            printed_text = session.command(f"tran {STEP} {stop}", timeout=3600)
+            printed_text = session.command(f"tran {step} {stop}", timeout=3600)
             break
         except spice.SimulationError as error:
-            if "timestep too small" not in str(error) or attempt == len(RETRIES):
+            if "timestep too small" not in str(error) or attempt == len(settings) - 1:
                 raise
     if "transient op" in printed_text.lower():
         raise GainError(f"{name}: the operating point came from ngspice's transient "

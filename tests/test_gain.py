@@ -35,3 +35,16 @@ def test_garbled_electrode_file_fails(tmp_path):
         gain.read_electrodes(str(path))
     with pytest.raises(gain.GainError):
         gain.read_electrodes(str(tmp_path / "missing.dat"))
+
+
+def test_retries_change_something_against_the_session():
+    assert gain.retries("abstol=1e-13 reltol=1e-3") == [
+        "abstol=1e-12", "reltol=1e-4", "abstol=1e-12 reltol=1e-3", "abstol=1e-12 reltol=1e-4"]
+    assert "reltol=1e-4" not in gain.retries("abstol=1e-13 reltol=1e-4")
+
+
+def test_the_last_retry_takes_a_finer_step():
+    settings = gain.run_settings("abstol=1e-13 reltol=1e-3")
+    assert settings[0] == (None, gain.STEP)
+    assert settings[-1] == (None, gain.FINE_STEP)
+    assert all(step == gain.STEP for _, step in settings[:-1])

@@ -63,6 +63,15 @@ mV; the code past the crossing is nearer zero, so code -5. Settled 0.01460
 CPU-minutes with three other runs on the machine (against 25.6 for the run
 above at 1e-4 with up to three gate probes a code).
 
+**Typical sample 5 at code +2.** In the CI run of commit e3fa230 this
+sample's settled run at code +2 stopped at the first clock edge under
+every retry. On its netlists by hand, 0.1 ms from the same presets
+(correction 0.1332 mV, electrode 0.1402 nA): stopped at the edge with the
+session's tolerances, with method=trap, trtol=7, maxord=1 and
+chgtol=1e-15; passed with the step capped at 0.1 us. The whole settled run
+through the new retries (every tolerance retry stopped, then the 0.1 us
+step) reads 0.01290 mV at the input, in 210 s.
+
 **Tolerance.** The untrimmed restart of typical sample 6, 1.31 ms, reads
 1.0725 mV at reltol 1e-3 and 1.0742 mV at 1e-4 (the header's), in 90 s
 against 159 s of CPU on an idle machine; a cap of 2 us on the step took
