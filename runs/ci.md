@@ -211,3 +211,49 @@ fast), beside the gain, model and offset500 runs and the new drift bench
 `runs/ci/ripple_samples.csv`); sample 6 misses the row in the restart
 state at typical and slow. The residual refused on every sample (the deck
 fault mended in commit 2f62744).
+
+## CI run of commit e3fa230
+
+`.ci/run` on a clean clone of commit e3fa230 with `../shared` beside it,
+empty HOME, on this machine (8 cores), 2026-12-24 from 17:37 UTC; a gain
+run by hand shared the machine for its first five minutes. The tree adds to
+c2e9663 the search in the restart state, the restart's gate preset as its
+charge, and reltol 1e-3 for the gain, model, offset500 and ripple runs. The
+channel ended SIGNOFF FAIL: typical sample 5 stopped at its first clock
+edge at code +2 under every retry and gave no ripple figure
+(`doc/failures.rst`); the other seventeen samples met the row, 0.020 to
+0.193 mV. The drawn blocks SIGNOFF PASS, both faults caught. Commit 1268c29
+adds the retries that pass that edge.
+
+| Measure | This run |
+|---|---|
+| CI wall time | 3602 s (60.0 min), against 102.9 min for 0e8deac |
+| CPU time (user, from `time`) | 416.6 min, against 712.8 |
+| The channel's spec check | 3363 s |
+
+Where the time went, each run's span from its first to its last file
+(minutes, under the run's load):
+
+| Runs | Count | Span each | Sum |
+|---|---|---|---|
+| ripple samples | 18 | 10.4 to 14.7 | 229.9 |
+| gain | 3 | 15.6 to 20.5 | 54.9 |
+| model (its block runs and a gain run) | 3 | 13.3 to 18.1 | 47.6 |
+| offset500 (two processes side by side) | 1 | 24.6 | 24.6 |
+| spike | 6 | 2.5 to 4.5 | 20.5 |
+| drift (reltol 1e-4) | 1 | 11.5 | 11.5 |
+| startup, idd, noise, pm_main, pm_servo, pres | 18 | 0.1 to 2.3 | 7.0 |
+
+The plan prices a channel transient at 2.5 CPU-minutes a millisecond at
+the header's reltol 1e-4. At reltol 1e-3 the same runs cost about 1.3 (a
+gain run, 12.5 ms, took 16.4 CPU-minutes beside three other runs), so the
+table becomes:
+
+| Runs | Count | ms each | CPU-min a ms | CPU-min |
+|---|---|---|---|---|
+| gain and the model bench's own, reltol 1e-3 | 6 | 12.5 | 1.3 | 98 |
+| offset500, two preset searches and tone runs at slow, 1e-3 | 1 | 25 | 1.3 | 33 |
+| ripple, a sample: presets and two settled runs (3.6 ms), the search's restarts (untrimmed and final 1.06 ms, bracket and four bits 0.56 ms each) and at slow and fast two more restarts, a 15 us gate probe before each, 1e-3 | 18 | 8.6 to 10.7 | 1.3 | 220 |
+| drift, 1e-4 | 1 | 14.5 | 2.5 | 36 |
+| spike, idd, startup, noise, pm, pres, faults, drawn blocks | | | | 35 |
+| total | | | | 422 (53 minutes on 8 cores, packed) |
