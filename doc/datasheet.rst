@@ -235,6 +235,14 @@ above, from the run it names; by sample in ``runs/ci/ripple_samples.csv``):
   untrimmed on sample 6, against 0.008 to 0.021 mV settled (runs by hand
   on the CI run of commit 0e8deac's sample-6 netlists, ``runs/ripple.md``).
 
+In the CI run of commit 1268c29 every one of the eighteen samples met the
+1 mV row after trim: the restart state read 0.033 to 1.083 mV before trim
+and 0.014 to 0.193 mV after, the settled state 0.0012 to 0.056 mV before
+and 0.0005 to 0.051 mV after (the search's codes, -5 to +2, move it
+little). The worse of the two
+states, the row's figure, is 0.020 to 0.193 mV; the table by state is in
+the results above.
+
 The trim code is found by successive approximation on the signed in-phase
 ripple in the restart state at 27 C and 3.3 V: the full code +15 gives the
 polarity, the opposing full code the bracket, four magnitude bits follow on

@@ -257,3 +257,40 @@ table becomes:
 | drift, 1e-4 | 1 | 14.5 | 2.5 | 36 |
 | spike, idd, startup, noise, pm, pres, faults, drawn blocks | | | | 35 |
 | total | | | | 422 (53 minutes on 8 cores, packed) |
+
+## CI run of commit 1268c29
+
+`.ci/run` on a clean clone of commit 1268c29 with `../shared` beside it,
+empty HOME, on this machine (8 cores), 2026-12-24 from 18:40 UTC. From
+19:27 `make ripple50` (eight runs at once) shared the machine, while the
+model and drift runs, the CI run's last, were running. The channel ended
+SIGNOFF PASS (spec 17 of 17 items), the drawn blocks SIGNOFF PASS, both
+faults caught, exit status 0, 132 tests passed.
+
+| Measure | This run |
+|---|---|
+| CI wall time | 4669 s (77.8 min), the last 36 minutes beside `make ripple50` |
+| CPU time (user, from `time`) | 457.9 min |
+| The channel's spec check | 4405 s |
+
+Every ripple sample met the row, 0.020 to 0.193 mV after trim against
+0.044 to 1.083 mV before (`runs/ci/ripple_samples.csv`); typical sample 5
+passed its first edge at code +2 on the last retry, at the 0.1 us step.
+The codes run from -5 to +2; four samples kept code 0, whose ripple lay
+within half a step of zero.
+
+Where the time went (minutes from each run's first to its last file):
+
+| Runs | Count | Span each | Sum |
+|---|---|---|---|
+| ripple samples | 18 | 10.3 to 17.3 | 243.3 |
+| model (the runs overlapped `make ripple50`) | 3 | 24.7 to 33.3 | 88.9 |
+| gain | 3 | 14.9 to 21.4 | 54.3 |
+| drift (from 19:27, beside `make ripple50`) | 1 | 26.5 | 26.5 |
+| offset500 (two processes side by side) | 1 | 26.0 | 26.0 |
+| spike | 6 | 2.7 to 5.7 | 24.0 |
+| startup, idd, noise, pm_main, pm_servo, pres | 22 | 0.1 to 2.4 | 7.1 |
+
+Without the shared tail the run compares with that of e3fa230 (60.0
+minutes, 416.6 CPU-minutes), whose benches were the same but for the one
+sample's retries.
