@@ -362,7 +362,8 @@ Curves
 .. figure:: img/ripple_trim.png
 
    Ripple at the input before (open) and after (filled) trim on each
-   mismatch sample, CI run of commit 0343da5; grey samples gave no figure
+   mismatch sample, the worse of the settled and restart states, CI run of
+   commit 1268c29; grey samples gave no figure
    (``runs/ci/ripple_samples.csv``, ``runs/ripple.md``).
 
 .. figure:: img/servo_settling.png
