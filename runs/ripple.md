@@ -10,7 +10,7 @@ The six samples a corner of the CI run of commit f9660a9 are in
 beside the end of that commit's CI run, and stopped at 20:46 for the end of the session:
 45 samples had given their figures at 20:46, samples 45 and 47 to 50 were
 still running and are not in this record. None refused. The figures were
-read from each sample's `command.log`, by hand with a short script. Samples
+read from each sample's `command.log` by a short script, run once and not committed. Samples
 1 to 6 are the CI run's typical samples (the same seeds), with the same
 figures.
 
