@@ -89,6 +89,28 @@ def open_session(header, netlist, root, folder, params, reltol=None):
     return session
 
 
+def retried_tran(session, tolerances, name, tran):
+    """Reset, set the tolerances and run tran(step), retrying 'timestep too small'.
+
+    reset restores the deck's own .option line, so the tolerances and a
+    retry's settings are set after it; each retry of run_settings is printed.
+    Returns what the run printed.
+    """
+    settings = run_settings(tolerances)
+    for attempt, (options, step) in enumerate(settings):
+        if attempt:
+            print(f"{name}: timestep too small, run again with {options or 'step ' + step}")
+        session.command("reset")
+        session.command(f"option {tolerances}")
+        if options:
+            session.command(f"option {options}")
+        try:
+            return session.command(tran(step), timeout=3600)
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error) or attempt == len(settings) - 1:
+                raise
+
+
 def transient(session, stop, name, params, extra=()):
     """One run at the given parameters; returns time, outp - outn and the log.
 
@@ -101,22 +123,8 @@ def transient(session, stop, name, params, extra=()):
     """
     for key, value in params.items():
         session.command(f"alterparam {key}={value}")
-    settings = run_settings(session.tolerances)
-    for attempt, (options, step) in enumerate(settings):
-        if attempt:
-            print(f"{name}: timestep too small, run again with {options or 'step ' + step}")
-        # reset restores the deck's own .option line, so the session's
-        # tolerances and a retry's are set after it
-        session.command("reset")
-        session.command(f"option {session.tolerances}")
-        if options:
-            session.command(f"option {options}")
-        try:
-            printed_text = session.command(f"tran {step} {stop}", timeout=3600)
-            break
-        except spice.SimulationError as error:
-            if "timestep too small" not in str(error) or attempt == len(settings) - 1:
-                raise
+    printed_text = retried_tran(session, session.tolerances, name,
+                                lambda step: f"tran {step} {stop}")
     if "transient op" in printed_text.lower():
         raise GainError(f"{name}: the operating point came from ngspice's transient "
                         f"fallback, which need not be a DC solution (see {session.folder})")

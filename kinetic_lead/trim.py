@@ -316,23 +316,9 @@ class Restart:
         """
         self.session.command(f"alterparam trim={code}")
         self.session.command(f"alterparam vtrimgate={preset!r}")
-        tolerance = f"reltol={gain.CHANNEL_RELTOL}"
-        settings = gain.run_settings(tolerance)
-        for attempt, (options, step) in enumerate(settings):
-            if attempt:
-                print(f"restart at code {code:+d}: timestep too small, run again with "
-                      f"{options or 'step ' + step}")
-            self.session.command("reset")
-            # reset restores the deck's .option line
-            self.session.command(f"option {tolerance}")
-            if options:
-                self.session.command(f"option {options}")
-            try:
-                self.session.command(f"tran {step} {stop!r} 0 {step} uic", timeout=3600)
-                break
-            except spice.SimulationError as error:
-                if "timestep too small" not in str(error) or attempt == len(settings) - 1:
-                    raise
+        gain.retried_tran(self.session, f"reltol={gain.CHANNEL_RELTOL}",
+                          f"restart at code {code:+d}",
+                          lambda step: f"tran {step} {stop!r} 0 {step} uic")
         log = self.session.command(f"meas tran landing find v({TRIM_GATE}) at={PROBE_AT!r}")
         return spice.printed(log, ["landing"], "restart")["landing"]
 
