@@ -19,7 +19,7 @@ alterparam sidm=0.5
 reset
 ac dec 20 1 100meg
 let ia = i(v.xch.xservo.vprobep) - i(v.xch.xservo.vproben)
-let ti = -ia/(1 - ia)
+let ti = ia/(1 - ia)
 wrdata dm_i.dat ti
 
 alterparam sidm=0
