@@ -51,6 +51,7 @@ def test_lone_capacitors_of_the_benches_match_the_netlists():
     cint = sizes("spice/servo.spice", "xcip")
     assert sizes("benches/pres.sp", "xcint") == cint
     assert sizes("benches/blocks/ota_servo_ac.sp", "xcip") == cint
+    assert sizes("benches/blocks/ota_servo_ac.sp", "xcres") == sizes("spice/servo.spice", "xcres")
     assert sizes("benches/pres.sp", "xcdsl") == sizes("spice/channel.spice", "xcdslp")
     assert sizes("benches/pres.sp", "xcfb") == sizes("spice/channel.spice", "xcfbp")
     assert sizes("benches/pres.sp", "xcin") == sizes("spice/channel.spice", "xcinp")

@@ -37,7 +37,9 @@ lfixn brkn fixn 1e12
 rfixn fixn fixm 1g noisy=0
 vfixn fixm sump dc {-vodc}
 
-* load: cdsl through its chopper, held straight, into the main virtual ground
+* load: the servo's 80 pF reservoir, and cdsl through its chopper, held
+* straight, into the main virtual ground
+xcres outp outn cap_cmim w=231u l=231u
 vc1 c1 0 {vdd}
 vc1b c1b 0 0
 vc2 c2 0 0
@@ -67,6 +69,9 @@ set num_threads=1
 * rounding moves them by about 0.1 mv between newton iterations: the
 * operating point is taken to 1 mv on each node voltage
 option vntol=1e-3
+* 1e18 ohm from every node to ground: with the nulling resistors the
+* operating point failed at slow without it, and the figures move by under 1e-6
+option rshunt=1e18
 op
 let idd_ua = -i(vdd)*1e6 - 1
 let outp_v = v(outp) - v(vcm)
