@@ -594,3 +594,33 @@ header's reltol 1e-4, and the last retry caps the step at 0.1 us, a fifth
 of the usual. At that step the run passes the edge: 0.0129 mV of settled
 ripple at the input, in 210 s (runs/ripple.md). The restart runs have the
 same retries.
+
+Servo loop margin read with a flipped current ratio
+---------------------------------------------------
+
+*Seen:* pm_servo_dm read 93.5 to 93.8 degrees at every corner, while each
+clock edge kicked the servo output by 60 to 100 mV differential and it rang
+back at about 140 kHz with a damping near 0.4, which a loop with 41 to
+45 degrees of margin gives.
+
+*Cause:* the loop-gain decks took the current-injection ratio as
+-ia/(1 - ia), where ia is the probe current into the OTA output, instead of
+ia/(1 - ia). At the main OTA's output the error is small (90.26 against
+90.11 degrees at typical), but at the servo OTA's output, whose driver
+impedance is not small against the load, it turned 41.5 degrees into 93.7.
+Under it was a real fault: the 80 pF reservoir puts the servo OTA's output
+pole near the loop's 120 kHz crossing, where Cint gives a feedback factor
+near one. The servo OTA's block bench had no reservoir on its outputs, so it
+showed 75.3 degrees where the OTA had 42.8.
+
+*Fix:* both decks take the ratio with its right sign, and
+``tests/test_loop_decks.py`` runs their probes and formulas on a
+behavioural loop of known margin. Each of the servo OTA's Miller capacitors
+has 214 kOhm of rhigh in series on its output side, whose zero with the
+capacitor (about 150 kHz) takes back the output pole's phase: 76.3, 81.4 and
+67.1 degrees at typical, slow and fast. More Miller capacitance or a wider
+output stage also raised the margin but slowed the edge recovery or cost
+current, and a resistor in series with the reservoir cut it off from the
+edge charge it supplies (``runs/pm_servo.md``). The block bench carries the
+reservoir now, because without it the zero lifts the loop gain above 0 dB
+again between 1 and 30 MHz.

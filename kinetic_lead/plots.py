@@ -44,7 +44,7 @@ def gain_plot(path, out, label, amplitude=fit.TONE_AMPLITUDE, freq=fit.TONE_FREQ
     return gain_db
 
 
-def loop_plot(folder, out, label):
+def loop_plot(folder, out, label, amplifier="main OTA"):
     freq, voltage = loop.read_complex(os.path.join(folder, "dm_v.dat"))
     _, current = loop.read_complex(os.path.join(folder, "dm_i.dat"))
     dm = loop.combine(voltage, current)
@@ -59,7 +59,7 @@ def loop_plot(folder, out, label):
     top.axhline(0, color="0.6", lw=0.6)
     top.set_ylabel("loop gain (dB)")
     top.legend(fontsize=7)
-    top.set_title(f"main OTA loop gain in the channel; {label}", fontsize=8)
+    top.set_title(f"{amplifier} loop gain in the channel; {label}", fontsize=8)
     bottom.semilogx(freq, np.degrees(np.unwrap(np.angle(dm))))
     bottom.semilogx(freq_cm, np.degrees(np.unwrap(np.angle(cm))))
     bottom.axhline(-180, color="0.6", lw=0.6)
@@ -271,6 +271,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kinetic_lead.plots")
     parser.add_argument("--gain", help="gain bench's gain.dat (with --loop and --label)")
     parser.add_argument("--loop", help="pm_main run folder")
+    parser.add_argument("--servo-loop", help="pm_servo run folder (with --label)")
     parser.add_argument("--label", help="the run, as the titles name it")
     parser.add_argument("--model-long", help="runs/model_long.json: response and settling plots")
     parser.add_argument("--noise", help="noise bench run folder at --noise-corner (with --label "
@@ -283,15 +284,17 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.ripple and not args.label:
         parser.error("--ripple needs --label")
+    if args.servo_loop and not args.label:
+        parser.error("--servo-loop needs --label")
     if args.noise and not (args.model_long and args.label):
         parser.error("--noise needs --model-long for the model's terms and --label")
     bench = (args.gain, args.loop, args.label)
-    bench = (args.gain, args.loop) if (args.noise or args.ripple) else bench
+    bench = (args.gain, args.loop) if (args.noise or args.ripple or args.servo_loop) else bench
     if any(bench) and not all(bench):
         parser.error("--gain, --loop and --label go together")
-    if not any(bench) and not args.model_long and not args.ripple and not args.layout:
-        parser.error("nothing to plot: give --gain, --loop and --label, --model-long, --ripple "
-                     "or --layout")
+    if not any(bench) and not (args.model_long or args.ripple or args.servo_loop or args.layout):
+        parser.error("nothing to plot: give --gain, --loop and --label, --model-long, --ripple, "
+                     "--servo-loop or --layout")
     from kinetic_lead.model import ModelError
     try:
         os.makedirs(args.out, exist_ok=True)
@@ -300,6 +303,10 @@ def main(argv=None):
             dm, cm = loop_plot(args.loop, os.path.join(args.out, "pm_main_typical.png"),
                                args.label)
             print(f"gain {gain_db:.4f} dB; main loop {dm:.2f} / {cm:.2f} deg")
+        if args.servo_loop:
+            dm, cm = loop_plot(args.servo_loop, os.path.join(args.out, "pm_servo_typical.png"),
+                               args.label, "servo integrator")
+            print(f"servo loop {dm:.2f} / {cm:.2f} deg")
         if args.model_long:
             model_response_plot(args.model_long, os.path.join(args.out, "model_response.png"))
             settling_plot(args.model_long, os.path.join(args.out, "servo_settling.png"))

@@ -21,6 +21,15 @@ def test_missing_loop_files_are_refused(tmp_path):
                        "--label", "x", "--out", str(tmp_path)]) == 1
 
 
+def test_missing_servo_loop_files_are_refused(tmp_path):
+    assert plots.main(["--servo-loop", str(tmp_path), "--label", "x", "--out", str(tmp_path)]) == 1
+
+
+def test_servo_loop_needs_a_label(tmp_path):
+    with pytest.raises(SystemExit):
+        plots.main(["--servo-loop", str(tmp_path), "--out", str(tmp_path)])
+
+
 def test_model_long_plot_refuses_a_record_without_corners(tmp_path):
     path = tmp_path / "model_long.json"
     path.write_text('{"generated_by": "test", "commit": "0000000", "corners": {}}')

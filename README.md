@@ -98,7 +98,7 @@ The test command, which CI runs after `make tables`:
 
     make check
 
-It runs the pytest cases, then `signoff run` on each configuration in `signoff/`: the three drawn blocks, then the channel. Planted faults: `tests/faults/servo_cmfb_swapped.patch` (the servo OTA's CMFB gates swapped) must fail the start-up row; `tests/faults/pres_thin_oxide.patch` (the pseudo-resistor drawn thin-oxide) must push the model's feedback corner past 400 Hz; `tests/faults/chopper_no_well_tie.patch` (the chopper's n-well tap left out) must fail LVS.
+It runs the pytest cases, then `signoff run` on each configuration in `signoff/`: the three drawn blocks, then the channel. Planted faults: `tests/faults/servo_cmfb_swapped.patch` (the servo OTA's CMFB gates swapped) must fail the start-up row; `tests/faults/pres_thin_oxide.patch` (the pseudo-resistor drawn thin-oxide) must push the model's feedback corner past 400 Hz; `tests/faults/chopper_no_well_tie.patch` (the chopper's n-well tap left out) must fail LVS. In the pytest cases, `tests/faults/pm_servo_current_sign.patch` and `pm_main_current_sign.patch` (the loop-gain decks' current-injection ratio with its sign flipped) must move the margin that the decks read on a behavioural loop of known margin by more than 20 degrees (`tests/test_loop_decks.py`).
 
 ## Ports
 

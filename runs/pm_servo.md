@@ -1,0 +1,107 @@
+# Servo integrator loop margin
+
+The pm_servo bench breaks the servo integrator's loops at the servo OTA's
+outputs, in the whole channel with the drawn core extracted, the choppers
+held in phase 1 and the servo held at its settled output by the DC fixture.
+The differential loop is read by voltage and current injection and
+Middlebrook's combination, the common-mode loop from the CMFB reference's
+response. The current ratio is ia/(1 - ia), with ia the probe current into
+the OTA output; the decks took -ia/(1 - ia) until commit 3787381.
+
+Runs: `signoff sim signoff/channel.toml pm_servo --corner C --at voff=V`
+(and `--at vdd=3.0` for fast at 3.0 V). The passives' crossings were run by
+hand on the deck that signoff sim wrote for the slow or fast corner, with
+the cornerRES and cornerCAP sections swapped (ngspice, then
+`python3 -m kinetic_lead.loop dm --follower cm`). Figures in degrees,
+differential / common mode.
+
+## Before the repair, with the right sign
+
+Commit 3787381 (the 80 pF reservoir, no nulling resistors).
+
+| Corner | 300 mV | 500 mV |
+|---|---|---|
+| typical | 41.57 / 73.44 | 41.54 / 73.45 |
+| slow (ss, 3.0 V, 0 C) | 40.08 / 77.89 | 40.01 / 77.90 |
+| fast (ff, 3.6 V, 70 C) | 43.61 / 66.59 | 43.61 / 66.60 |
+
+With the old sign the same typical run read 93.68 deg.
+
+## Ways tried at typical, 500 mV
+
+Each on the tree of commit 3787381 with one change, differential margin and
+crossing. Ideal resistors where a resistor is named, for the search only.
+
+| Change | dm margin | crossing |
+|---|---|---|
+| none | 41.54 | 120 kHz |
+| Miller capacitors 10 pF | 59.14 | 69.5 kHz |
+| Miller capacitors 15 pF | 67.88 | 48.0 kHz |
+| output stage twice as wide | 54.30 | 142 kHz |
+| output stage three times as wide (about 18 uA more) | 60.94 | 150 kHz |
+| 5 / 10 / 20 kOhm in series with the reservoir, each side | 57.07 / 65.74 / 71.92 | 109 / 111 / 122 kHz |
+| 100 / 180 / 300 kOhm in series with each Miller capacitor | 60.22 / 72.33 / 81.90 | 125 / 140 / 192 kHz |
+
+More Miller capacitance slows the loop that takes back every edge's droop,
+a wider output stage costs current, and a resistor in series with the
+reservoir keeps it from the fast edge charge that it is there to supply.
+The nulling resistor keeps the crossing and the reservoir and costs no
+current, so it went in: rhigh, w = 0.5 um, l = 66 um, 214 kOhm typical
+(160 kOhm at bcs, 267 kOhm at wcs, from a one-resistor operating point).
+Placed between the gate and the capacitor, it left the slow corner's
+held transient of `make opstart` at 300 mV stopped at its first time point,
+so it sits between the output and the capacitor.
+
+## After the repair
+
+Commit f527139, opstart regenerated.
+
+| Corner | 300 mV | 500 mV |
+|---|---|---|
+| typical | 76.36 / 77.15 (see below) | 76.32 / 77.15 |
+| slow (ss, 3.0 V, 0 C) | 81.47 / 82.05 | 81.43 / 82.05 |
+| fast (ff, 3.6 V, 70 C) | 67.13 / 69.58 | 67.13 / 69.59 |
+| fast at 3.0 V | 66.48 / 69.59 | 66.42 / 69.60 |
+| ss, 3.0 V, 0 C, bcs passives | 68.96 / 73.36 | 68.89 / 73.38 |
+| ff, 3.6 V, 70 C, wcs passives | 80.71 / 78.96 | 80.70 / 78.97 |
+
+At typical and 300 mV the operating point did not converge from the
+regenerated nodesets: ngspice fell back to a transient operating point,
+which the run was stopped in. The same deck with the two Rfb units' middle
+nodes started at the values of the previous generation (2.151 and 1.905 V
+instead of 1.842 and 1.695 V) converged, to 1.636 V on both, and gave the
+figure in the table. Those nodes float on pseudo-resistors and have not
+settled after the generator's 1 ms. The CI row runs at 500 mV only.
+
+Above the crossing the differential loop gain falls to about -15 dB near
+1 MHz and stays below it. Without the reservoir, the zero lifts the loop
+gain of the servo OTA's block bench above 0 dB again between 1 and 30 MHz,
+so that bench carries the reservoir as its load.
+
+The servo OTA's block bench (`signoff sim signoff/channel.toml
+ota_servo_ac`, commit f527139), with the reservoir:
+
+| Corner | dm margin | cm margin | gain | current |
+|---|---|---|---|---|
+| typical | 78.00 | 77.17 | 161.4 dB | 17.98 uA |
+| slow | 82.34 | 82.13 | 153.65 dB | 17.05 uA |
+| fast | 69.01 | 69.55 | 133.49 dB | 19.19 uA |
+
+The OTA without the nulling resistors reads 42.75 deg at typical on this
+bench with the reservoir, and 75.26 deg without it.
+
+## Edge recovery
+
+The spike bench at typical and 500 mV, on a copy of each tree with one
+`wrdata` line added for the servo output and the voltage across Rfb
+(commit 3787381 before, f527139 after). Differential servo output after
+the edge at 0.4375 ms, against its value 50 to 60 us later:
+
+| Tree | extremes (time after the edge) | spike_mv |
+|---|---|---|
+| 3787381 | +101.6 mV (0.12 us), -45.3 (2.79), +11.3 (6.49), -3.0 (9.99), +0.8 (13.57) | 176.73 |
+| f527139 | +113.9 mV (0.13 us), -28.5 (1.44), then no further swing over 0.5 mV | 138.60 |
+
+The first kick is 12 mV larger, because the nulling resistors loosen the
+output stage's Miller feedback within the first microsecond; the ringing
+is gone.
