@@ -1,6 +1,6 @@
 # Crossings
 
-Run: `make crossings` on commit fecb482, schematics, one ngspice process a run. Each block's shortest bench at the crossings of the supply, temperature and passive ranges that the three corners do not reach.
+Run: `make crossings` on commit 3bf2d64, schematics, one ngspice process a run. Each block's shortest bench at the crossings of the supply, temperature and passive ranges that the three corners do not reach.
 
 | crossing | process | vdd | temp | res, cap |
 |---|---|---|---|---|
@@ -10,8 +10,8 @@ Run: `make crossings` on commit fecb482, schematics, one ngspice process a run. 
 |---|---|---|---|---|
 | ota_ac | dm_deg | 89.49 | at least 55 | met |
 | ota_ac | cm_deg | 63.81 | at least 55 | met |
-| ota_servo_ac | dm_deg | 75.09 | at least 55 | met |
-| ota_servo_ac | cm_deg | 77.97 | at least 55 | met |
+| ota_servo_ac | dm_deg | 82.34 | at least 55 | met |
+| ota_servo_ac | cm_deg | 82.13 | at least 55 | met |
 | ota_servo_ac | gain_db | 153.7 | at least 80 | met |
 | chopper_ron | ron_max_kohm | 9.768 | at most 15 | met |
 | chopper_settle | settle_p_ns | 267.1 | none | recorded |
@@ -32,13 +32,13 @@ Run: `make crossings` on commit fecb482, schematics, one ngspice process a run. 
 |---|---|---|---|---|
 | ota_ac | dm_deg | 89.53 | at least 55 | met |
 | ota_ac | cm_deg | 60.42 | at least 55 | met |
-| ota_servo_ac | dm_deg | 75.75 | at least 55 | met |
-| ota_servo_ac | cm_deg | 66.59 | at least 55 | met |
+| ota_servo_ac | dm_deg | 68.3 | at least 55 | met |
+| ota_servo_ac | cm_deg | 69.57 | at least 55 | met |
 | ota_servo_ac | gain_db | 119.4 | at least 80 | met |
 | chopper_ron | ron_max_kohm | 6.955 | at most 15 | met |
 | chopper_settle | settle_p_ns | 216.7 | none | recorded |
 | chopper_settle | settle_n_ns | 149.1 | none | recorded |
-| trimdac_codes | lsb_na | 22.47 | 15 to 52 | met |
+| trimdac_codes | lsb_na | 22.31 | 15 to 52 | met |
 | clkgen_tran | gap_rise_ns | 17.3 | 10 to 40 | met |
 | clkgen_tran | gap_fall_ns | 17.6 | 10 to 40 | met |
 | lpf_ac | corner_hz | 816.7 | none | recorded |
@@ -54,13 +54,13 @@ Run: `make crossings` on commit fecb482, schematics, one ngspice process a run. 
 |---|---|---|---|---|
 | ota_ac | dm_deg | 89.54 | at least 55 | met |
 | ota_ac | cm_deg | 60.53 | at least 55 | met |
-| ota_servo_ac | dm_deg | 75.91 | at least 55 | met |
-| ota_servo_ac | cm_deg | 66.56 | at least 55 | met |
+| ota_servo_ac | dm_deg | 69.01 | at least 55 | met |
+| ota_servo_ac | cm_deg | 69.55 | at least 55 | met |
 | ota_servo_ac | gain_db | 133.5 | at least 80 | met |
 | chopper_ron | ron_max_kohm | 5.068 | at most 15 | met |
 | chopper_settle | settle_p_ns | 195.6 | none | recorded |
 | chopper_settle | settle_n_ns | 134.8 | none | recorded |
-| trimdac_codes | lsb_na | 22.85 | 15 to 52 | met |
+| trimdac_codes | lsb_na | 22.67 | 15 to 52 | met |
 | clkgen_tran | gap_rise_ns | 21.1 | 10 to 40 | met |
 | clkgen_tran | gap_fall_ns | 21.6 | 10 to 40 | met |
 | lpf_ac | corner_hz | 816.7 | none | recorded |
@@ -76,8 +76,8 @@ Run: `make crossings` on commit fecb482, schematics, one ngspice process a run. 
 |---|---|---|---|---|
 | ota_ac | dm_deg | 89.46 | at least 55 | met |
 | ota_ac | cm_deg | 60.37 | at least 55 | met |
-| ota_servo_ac | dm_deg | 72.87 | at least 55 | met |
-| ota_servo_ac | cm_deg | 69.99 | at least 55 | met |
+| ota_servo_ac | dm_deg | 70.71 | at least 55 | met |
+| ota_servo_ac | cm_deg | 73.39 | at least 55 | met |
 | ota_servo_ac | gain_db | 152.7 | at least 80 | met |
 | chopper_ron | ron_max_kohm | 9.768 | at most 15 | met |
 | chopper_settle | settle_p_ns | 267.1 | none | recorded |
@@ -98,13 +98,13 @@ Run: `make crossings` on commit fecb482, schematics, one ngspice process a run. 
 |---|---|---|---|---|
 | ota_ac | dm_deg | 89.56 | at least 55 | met |
 | ota_ac | cm_deg | 64.01 | at least 55 | met |
-| ota_servo_ac | dm_deg | 77.78 | at least 55 | met |
-| ota_servo_ac | cm_deg | 75.19 | at least 55 | met |
+| ota_servo_ac | dm_deg | 82.27 | at least 55 | met |
+| ota_servo_ac | cm_deg | 78.98 | at least 55 | met |
 | ota_servo_ac | gain_db | 134.7 | at least 80 | met |
 | chopper_ron | ron_max_kohm | 5.068 | at most 15 | met |
 | chopper_settle | settle_p_ns | 195.6 | none | recorded |
 | chopper_settle | settle_n_ns | 134.8 | none | recorded |
-| trimdac_codes | lsb_na | 27.76 | 15 to 52 | met |
+| trimdac_codes | lsb_na | 27.43 | 15 to 52 | met |
 | clkgen_tran | gap_rise_ns | 24.1 | 10 to 40 | met |
 | clkgen_tran | gap_fall_ns | 24.5 | 10 to 40 | met |
 | lpf_ac | corner_hz | 401.4 | none | recorded |
