@@ -6,7 +6,7 @@ held in phase 1 and the servo held at its settled output by the DC fixture.
 The differential loop is read by voltage and current injection and
 Middlebrook's combination, the common-mode loop from the CMFB reference's
 response. The current ratio is ia/(1 - ia), with ia the probe current into
-the OTA output; the decks took -ia/(1 - ia) until commit 3787381.
+the OTA output; before commit 3787381 the decks took -ia/(1 - ia).
 
 Runs: `signoff sim signoff/channel.toml pm_servo --corner C --at voff=V`
 (and `--at vdd=3.0` for fast at 3.0 V). The passives' crossings were run by
