@@ -615,12 +615,17 @@ showed 75.3 degrees where the OTA had 42.8.
 
 *Fix:* both decks take the ratio with its right sign, and
 ``tests/test_loop_decks.py`` runs their probes and formulas on a
-behavioural loop of known margin. Each of the servo OTA's Miller capacitors
-has 214 kOhm of rhigh in series on its output side, whose zero with the
-capacitor (about 150 kHz) takes back the output pole's phase: 76.3, 81.4 and
-67.1 degrees at typical, slow and fast. More Miller capacitance or a wider
-output stage also raised the margin but slowed the edge recovery or cost
-current, and a resistor in series with the reservoir cut it off from the
-edge charge it supplies (``runs/pm_servo.md``). The block bench carries the
-reservoir now, because without it the zero lifts the loop gain above 0 dB
-again between 1 and 30 MHz.
+behavioural loop of known margin. The servo OTA's block bench carries the
+reservoir now. The loop itself is not yet mended, so pm_servo_dm is in
+``signoff/pending``.
+
+*Tried:* 214 kOhm of rhigh in series with each of the servo OTA's Miller
+capacitors, whose zero near 150 kHz takes back the output pole's phase,
+gave 76.3, 81.4 and 67.1 degrees at typical, slow and fast and removed the
+ringing after each edge. In the CI run of commit d1e438b the virtual
+grounds' common mode then walked by 260 uV a clock period at every trim
+code (trim_cm_drift, at most 3 uV), five ripple runs lost their operating
+point, and the typical gain run took 55 of its 60 minutes, because the
+solver's fill-in grew by half. It is not in the product
+(``runs/pm_servo.md``). More Miller capacitance or a wider output stage
+also raise the margin but slow the edge recovery or cost current.

@@ -64,19 +64,10 @@ xmon2 outn bn vss vss sg13_hv_nmos w=12u l=1u ng=2
 * miller compensation
 * 5 pf a gate; the integrator's feedback factor is near one, so the loop
 * needs far more than a quarter of the main ota's 3 pf
-xcap1 zap ap cap_cmim w=57u l=57u
-xcbp1 zbp bp cap_cmim w=57u l=57u
-xcap2 zan an cap_cmim w=57u l=57u
-xcbp2 zbn bn cap_cmim w=57u l=57u
-
-* nulling resistors, 214 kohm
-* the servo's 80 pf reservoir puts the output pole next to the loop's
-* crossing, and the zero with cc (150 khz) takes its phase back. the zero
-* needs that load: without it the loop gain rises again above 1 mhz
-xrzap outp zap vss rhigh w=0.5u l=66u b=0
-xrzbp outp zbp vss rhigh w=0.5u l=66u b=0
-xrzan outn zan vss rhigh w=0.5u l=66u b=0
-xrzbn outn zbn vss rhigh w=0.5u l=66u b=0
+xcap1 outp ap cap_cmim w=57u l=57u
+xcbp1 outp bp cap_cmim w=57u l=57u
+xcap2 outn an cap_cmim w=57u l=57u
+xcbp2 outn bn cap_cmim w=57u l=57u
 
 * cmfb
 * the outputs swing 1 v each way, past any pair's linear range, so their

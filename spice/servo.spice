@@ -21,8 +21,7 @@ xcin outn sumn cap_cmim w=270.8u l=270.8u
 * holds the servo output while cdsl takes its edge charge. with 40 pf the
 * droop reached the summing nodes through cint as edges of about 100 mV, and
 * rint's end units rectified them: about 3 pa into cint at the slow corner
-* and 500 mv, which walked the output by 0.3 mv a clock period. it sets the
-* servo ota's output pole, which the ota's nulling resistors are placed on
+* and 500 mv, which walked the output by 0.3 mv a clock period
 xcres outp outn cap_cmim w=231u l=231u
 
 * integrator: outp falls while inp is above inn

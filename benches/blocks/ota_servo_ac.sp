@@ -69,9 +69,8 @@ set num_threads=1
 * rounding moves them by about 0.1 mv between newton iterations: the
 * operating point is taken to 1 mv on each node voltage
 option vntol=1e-3
-* 1e16 ohm from every node to ground: with the nulling resistors the
-* operating point failed without it at slow and at ff, 3.6 V, 70 C on the
-* schematic chopper; the gain moves by under 0.001 dB
+* 1e16 ohm from every node to ground: with the reservoir on the outputs the
+* operating point failed at fast without it; the gain moves by under 0.001 dB
 option rshunt=1e16
 op
 let idd_ua = -i(vdd)*1e6 - 1

@@ -15,9 +15,10 @@ the cornerRES and cornerCAP sections swapped (ngspice, then
 `python3 -m kinetic_lead.loop dm --follower cm`). Figures in degrees,
 differential / common mode.
 
-## Before the repair, with the right sign
+## The product, with the right sign
 
-Commit 3787381 (the 80 pF reservoir, no nulling resistors).
+Commit 3787381 (the 80 pF reservoir, no nulling resistors); the product's
+servo is the same after attempt 1 was taken out.
 
 | Corner | 300 mV | 500 mV |
 |---|---|---|
@@ -46,15 +47,16 @@ More Miller capacitance slows the loop that takes back every edge's droop,
 a wider output stage costs current, and a resistor in series with the
 reservoir keeps it from the fast edge charge that it is there to supply.
 The nulling resistor keeps the crossing and the reservoir and costs no
-current, so it went in: rhigh, w = 0.5 um, l = 66 um, 214 kOhm typical
+current, so it was tried first: rhigh, w = 0.5 um, l = 66 um, 214 kOhm typical
 (160 kOhm at bcs, 267 kOhm at wcs, from a one-resistor operating point).
 Placed between the gate and the capacitor, it left the slow corner's
 held transient of `make opstart` at 300 mV stopped at its first time point,
-so it sits between the output and the capacitor.
+so attempt 1 put it between the output and the capacitor.
 
-## After the repair
+## Attempt 1: nulling resistors (not in the product)
 
-Commit f527139, opstart regenerated.
+Commit f527139, opstart regenerated; taken out again after the CI run of
+commit d1e438b (below).
 
 | Corner | 300 mV | 500 mV |
 |---|---|---|
@@ -79,7 +81,7 @@ gain of the servo OTA's block bench above 0 dB again between 1 and 30 MHz,
 so that bench carries the reservoir as its load.
 
 The servo OTA's block bench (`signoff sim signoff/channel.toml
-ota_servo_ac`, commit f527139), with the reservoir:
+ota_servo_ac`, commit 3bf2d64), with the reservoir:
 
 | Corner | dm margin | cm margin | gain | current |
 |---|---|---|---|---|
@@ -87,8 +89,9 @@ ota_servo_ac`, commit f527139), with the reservoir:
 | slow | 82.34 | 82.13 | 153.65 dB | 17.05 uA |
 | fast | 69.01 | 69.55 | 133.49 dB | 19.19 uA |
 
-The OTA without the nulling resistors reads 42.75 deg at typical on this
-bench with the reservoir, and 75.26 deg without it.
+The product's OTA reads 42.75 / 41.08 / 44.99 deg dm and 73.42 / 77.94 /
+66.51 cm at typical / slow / fast on this bench with the reservoir, and
+75.26 deg dm at typical without it.
 
 ## Edge recovery
 
@@ -105,3 +108,32 @@ the edge at 0.4375 ms, against its value 50 to 60 us later:
 The first kick is 12 mV larger, because the nulling resistors loosen the
 output stage's Miller feedback within the first microsecond; the ringing
 is gone.
+
+## The CI run of attempt 1
+
+`.ci/run` on a clean clone of commit d1e438b: SIGNOFF FAIL, 107.0 min
+(663 CPU-min), 14 of 17 channel items passed; the drawn blocks passed.
+
+- pm_servo_dm 76.32 / 81.43 / 67.13 deg, spike, startup, gain, offset500,
+  noise and the model rows met.
+- trim_cm_drift 260.5 uV a clock period at typical (limit 3) and
+  trim_ripple_drift 2.13 mV (limit 0.1). The virtual grounds' common mode
+  fell by 258 to 261 uV a clock period at every code run (0, +-1, +-15), so
+  the cause is not the trim current. It was not traced further.
+- ripple: five of 18 samples gave no figure. Typical sample 1 lost its
+  operating point (ngspice's transient fallback), typical sample 3 and fast
+  sample 1 stopped in a transient, and on typical and fast sample 2 the
+  three clock periods of the settled run at code +2 drifted apart
+  (-0.031, -0.090, -0.136 mV at the input at typical), which fits the
+  common-mode walk above. The other 13 met the row (0.048 to 0.167 mV).
+  The residual's lone-servo operating point was unresolved on slow
+  samples, as in earlier runs (residual_offset_slow).
+- The typical gain run took 55 min against its 60-minute limit and the
+  model's repeat of it about as long, where the slow and fast runs took
+  17 to 25 min. A 0.75 ms run of the same deck at typical took 137.5 s
+  against 71.0 s without the resistors, at the same count of iterations
+  (13838 and 13547): the sparse solver's fill-in grew from 15293 to 23491
+  non-zeros and its factor time from 25 to 72 s.
+
+The nulling resistors and their opstart were taken out of the product
+again; the block bench keeps the reservoir.
