@@ -135,8 +135,10 @@ The channel takes a 1 uA reference current and a full-swing 4 kHz clock, and
 draws 70.9 uA at typical with the clock running (supply_current row in the
 results table). Five crossings of these ranges (slow and cold at 3.0 V, fast
 and hot at 3.0 and 3.6 V, passives against transistors both ways) were run
-on each block's shortest bench, schematics, with no block missing its bar
-(``make crossings``, ``runs/crossings.md``).
+on each block's shortest bench, schematics (``make crossings``,
+``runs/crossings.md``). Every block met its bar there but the servo OTA,
+whose differential margin with the servo's reservoir as load is 39.8 to
+46.1 degrees against 55, as at the corners (pm_servo_dm in the open items).
 
 Absolute limits
 ---------------

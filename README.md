@@ -70,7 +70,7 @@ Runs outside CI, each recorded in `runs/`:
 | Servo settling from power-up, output DC within 50 mV, 300 / 500 mV of electrode offset | 975 / 1604 s typical, 70250 / 114500 s slow, 6.95 / 11.3 s fast | the same |
 | Model's feedback corner at fast and 70 C (planted model fault) | 100.7 Hz; 2016 Hz with the fault | `python3 -m kinetic_lead.model --feedback-check fast`, schematics, commit 2522c89 with the fix of the release run's fault command |
 | Ripple of mismatch sample 6, before / after the search in the restart state, restart state (settled state) | 1.071 / 0.181 (0.015 / 0.021) mV typical, 1.084 / 0.085 (0.021 / 0.028) slow, 0.992 / 0.134 (0.008 / 0.015) fast; codes -4, -4, -5 | `python3 -m kinetic_lead.trim` by hand on the netlists that the CI run of commit 0e8deac gave sample 6, reltol 1e-4 (`runs/ripple.md`) |
-| Crossings of the ranges, each block's shortest bench | no block misses its bar at five crossings | `make crossings`, schematics (`runs/crossings.md`) |
+| Crossings of the ranges, each block's shortest bench | every block meets its bar at five crossings but the servo OTA's differential margin, 39.77 to 46.13 deg with the servo's reservoir as load | `make crossings` on commit b808839, schematics (`runs/crossings.md`) |
 | Ripple on 50 mismatch samples at typical | 45 of 50 run before the session ended: all met, 0.0089 to 0.1805 mV after trim, 0.0162 to 1.884 before, codes -6 to +4 | `make ripple50` on commit 1268c29 (`runs/ripple.md`), listed in `signoff/pending` as incomplete |
 | Baseband noise after the main OTA's chopper, at the channel input, 0.5 to 100 Hz | 0.447 / 0.421 / 0.490 uVrms typical / slow / fast | `signoff sim signoff/channel.toml ota_noise_split --schematic`, commit 35a914f (`runs/noise.md`) |
 | Servo OTA input noise, 0.5 to 100 Hz | 1.295 / 1.223 / 1.425 uVrms typical / slow / fast | `signoff sim signoff/channel.toml ota_servo_ac`, commit f5889e1 (`runs/noise.md`) |
