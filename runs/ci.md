@@ -294,3 +294,14 @@ Where the time went (minutes from each run's first to its last file):
 Without the shared tail the run compares with that of e3fa230 (60.0
 minutes, 416.6 CPU-minutes), whose benches were the same but for the one
 sample's retries.
+
+## CI run of commit d1e438b
+
+`.ci/run` on a clean clone of commit d1e438b, HOME unset, on this machine,
+2026-12-25: 139 tests passed, the drawn blocks SIGNOFF PASS, the channel
+SIGNOFF FAIL (14 of 17 items, faults 2 of 2), exit 2, 107.0 min wall and
+663 CPU-min. The commit carried the servo OTA's nulling resistors, which
+failed trim_cm_drift and trim_ripple_drift and left five ripple samples
+without a figure; they were taken out again (`runs/pm_servo.md`). The
+results tables stay from the CI run of commit 1268c29, whose circuits the
+product has again.
