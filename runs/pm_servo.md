@@ -119,11 +119,14 @@ is gone.
 - trim_cm_drift 260.5 uV a clock period at typical (limit 3) and
   trim_ripple_drift 2.13 mV (limit 0.1). The virtual grounds' common mode
   fell by 258 to 261 uV a clock period at every code run (0, +-1, +-15), so
-  the cause is not the trim current. It was not traced further. A
-  candidate, not checked: the reservoir loads the differential mode only,
-  and the common mode sees the light load under which the block bench
-  without the reservoir had its loop gain above 0 dB again between 1 and
-  30 MHz, so the edges may ring the servo outputs' common mode.
+  the cause is not the trim current. The reservoir loads the differential
+  mode only. On the spike bench at typical and 500 mV (the copies of both
+  trees above, with the common modes written out as well) the servo
+  outputs' common mode jumps by +95.8 / -30.8 mV at each edge with the
+  resistors, against +47.3 / -10.7 mV without, while the virtual grounds'
+  common mode did not walk over that run's 0.75 ms (1636.4749 to
+  1636.4751 mV). Whether the larger common-mode kick drives the drift
+  bench's walk was not checked.
 - ripple: five of 18 samples gave no figure. Typical sample 1 lost its
   operating point (ngspice's transient fallback), typical sample 3 and fast
   sample 1 stopped in a transient, and on typical and fast sample 2 the
