@@ -386,7 +386,9 @@ Curves
    voltage and current injection (differential) and from the common-mode
    reference's response (CMFB), extracted core, CI run of commit 0343da5. The rise of
    the differential curve above a few megahertz, past its crossing, was not
-   traced.
+   traced. That run read the current injection with its sign flipped; with
+   the right sign the differential margin is 90.11 degrees at typical
+   (``signoff sim``, commit 3787381).
 
 The curves are drawn by ``python3 -m kinetic_lead.plots`` from the files
 that the named runs wrote.
