@@ -64,55 +64,53 @@ def control_block(text):
     return found.group(0)
 
 
-def servo_loop(deck_text):
-    """The servo fixture's probes around a behavioural integrator with unity feedback."""
-    params, lines = fixture_lines("benches/servo_dc.inc", "ota_servo")
-    return "\n".join([
-        "behavioural servo loop",
+def broken_loop(fixture, ota_ports, loop_ports, feedback, loose, outer):
+    """A fixture's probes and OTA instance around a behavioural amplifier.
+
+    The OTA is the behavioural core under the fixture's subcircuit name, its
+    outputs carry CL after the probes and return to its inputs at unity
+    through the feedback sources; loose nodes get 1 kohm to ground, and the
+    outer lines put the loop where the deck's vector names find it.
+    """
+    ota = ota_ports.split()[0]
+    params, lines = fixture_lines(fixture, ota)
+    return [
+        "behavioural loop",
         *params,
         CORE,
-        ".subckt ota_servo inp inn outp outn vcm ib vdd vss",
+        f".subckt {ota_ports}",
         "xcore inp inn outp outn vcm core",
         ".ends",
-        ".subckt servo inp inn outp outn vcm ib vdd vss",
+        f".subckt {loop_ports}",
         *lines,
-        "efbp sump 0 outp 0 1",
-        "efbn sumn 0 outn 0 1",
+        *feedback,
         f"clp outp 0 {CL}",
         f"cln outn 0 {CL}",
+        *[f"r{node} {node} 0 1k" for node in loose],
         ".ends",
-        ".subckt channel vcm",
-        "xservo fltp fltn svp svn vcm ibs vdd vss servo",
-        *[f"r{node} {node} 0 1k" for node in ("fltp", "fltn", "ibs", "vdd", "vss")],
-        ".ends",
-        "xch 0 channel",
-        control_block(deck_text),
-        ".end",
-    ])
+        *outer,
+    ]
+
+
+def servo_loop(deck_text):
+    """The servo fixture's probes around a behavioural integrator."""
+    lines = broken_loop("benches/servo_dc.inc", "ota_servo inp inn outp outn vcm ib vdd vss",
+                        "servo inp inn outp outn vcm ib vdd vss",
+                        ["efbp sump 0 outp 0 1", "efbn sumn 0 outn 0 1"], (),
+                        [".subckt channel vcm", "xservo fltp fltn svp svn vcm ibs vdd vss servo",
+                         *[f"r{node} {node} 0 1k" for node in ("fltp", "fltn", "ibs", "vdd", "vss")],
+                         ".ends", "xch 0 channel"])
+    return "\n".join([*lines, control_block(deck_text), ".end"])
 
 
 def main_loop(deck_text):
-    """The main probe copy's probes around a behavioural amplifier with unity feedback."""
-    params, lines = fixture_lines("benches/channel_probe.inc", "ota")
-    return "\n".join([
-        "behavioural main loop",
-        *params,
-        CORE,
-        ".subckt ota inp inn outp outn fp fn c1b c2b vcm ib vdd vss",
-        "xcore inp inn outp outn vcm core",
-        ".ends",
-        ".subckt channel outp outn vcm",
-        *lines,
-        "efbp vgn 0 outp 0 1",
-        "efbn vgp 0 outn 0 1",
-        f"clp outp 0 {CL}",
-        f"cln outn 0 {CL}",
-        *[f"r{node} {node} 0 1k" for node in ("fp", "fn", "c1b", "c2b", "ibm", "vdd", "vss")],
-        ".ends",
-        "xch outp outn 0 channel",
-        control_block(deck_text),
-        ".end",
-    ])
+    """The main probe copy's probes around a behavioural amplifier."""
+    lines = broken_loop("benches/channel_probe.inc", "ota inp inn outp outn fp fn c1b c2b vcm ib vdd vss",
+                        "channel outp outn vcm",
+                        ["efbp vgn 0 outp 0 1", "efbn vgp 0 outn 0 1"],
+                        ("fp", "fn", "c1b", "c2b", "ibm", "vdd", "vss"),
+                        ["xch outp outn 0 channel"])
+    return "\n".join([*lines, control_block(deck_text), ".end"])
 
 
 def known_margins():
