@@ -70,7 +70,8 @@ set num_threads=1
 * operating point is taken to 1 mv on each node voltage
 option vntol=1e-3
 * 1e16 ohm from every node to ground: with the reservoir on the outputs the
-* operating point failed at fast without it; the gain moves by under 0.001 dB
+* operating point failed at fast without it; at slow, where it converges either way,
+* the gain moves by under 0.001 dB
 option rshunt=1e16
 op
 let idd_ua = -i(vdd)*1e6 - 1
