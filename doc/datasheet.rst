@@ -162,6 +162,12 @@ absolute maximum beyond the operating range. Within it:
 Results by corner
 -----------------
 
+The pm_servo_dm figures of this run were read with the current-injection
+ratio's sign flipped. Read with the right sign, the servo integrator's
+differential loop has 41.54 / 40.01 / 43.61 degrees at typical / slow /
+fast (pm_servo bench, commit 3787381), and the row is not met (What is not
+signed off, channel:spec:pm_servo_dm).
+
 .. include:: results.rst
 
 Error budget
