@@ -62,12 +62,14 @@ xmop2 outn an vdd vdd sg13_hv_pmos w=24u l=1u ng=4
 xmon2 outn bn vss vss sg13_hv_nmos w=12u l=1u ng=2
 
 * miller compensation
-* 5 pf a gate; the integrator's feedback factor is near one, so the loop
-* needs far more than a quarter of the main ota's 3 pf
-xcap1 outp ap cap_cmim w=57u l=57u
-xcbp1 outp bp cap_cmim w=57u l=57u
-xcap2 outn an cap_cmim w=57u l=57u
-xcbp2 outn bn cap_cmim w=57u l=57u
+* 11.7 pf a gate; the integrator's feedback factor is near one and the 80 pf
+* reservoir puts the output pole near the crossing, so the loop needs four
+* times the main ota's 3 pf: the loop's crossing falls to 60 khz, where the
+* poles past the first cost 27 degrees, against 48 at 120 khz with 4.9 pf
+xcap1 outp ap cap_cmim w=88.3u l=88.3u
+xcbp1 outp bp cap_cmim w=88.3u l=88.3u
+xcap2 outn an cap_cmim w=88.3u l=88.3u
+xcbp2 outn bn cap_cmim w=88.3u l=88.3u
 
 * cmfb
 * the outputs swing 1 v each way, past any pair's linear range, so their
