@@ -1,6 +1,6 @@
 # Crossings
 
-Run: `make crossings` on commit b808839, schematics, one ngspice process a run. Each block's shortest bench at the crossings of the supply, temperature and passive ranges that the three corners do not reach.
+Run: `make crossings` on commit 43da01f, schematics, one ngspice process a run. Each block's shortest bench at the crossings of the supply, temperature and passive ranges that the three corners do not reach.
 
 | crossing | process | vdd | temp | res, cap |
 |---|---|---|---|---|
@@ -10,9 +10,9 @@ Run: `make crossings` on commit b808839, schematics, one ngspice process a run. 
 |---|---|---|---|---|
 | ota_ac | dm_deg | 89.49 | at least 55 | met |
 | ota_ac | cm_deg | 63.81 | at least 55 | met |
-| ota_servo_ac | dm_deg | 41.08 | at least 55 | missed |
-| ota_servo_ac | cm_deg | 77.94 | at least 55 | met |
-| ota_servo_ac | gain_db | 153.7 | at least 80 | met |
+| ota_servo_ac | dm_deg | 62.32 | at least 55 | met |
+| ota_servo_ac | cm_deg | 85.05 | at least 55 | met |
+| ota_servo_ac | gain_db | 152.2 | at least 80 | met |
 | chopper_ron | ron_max_kohm | 9.768 | at most 15 | met |
 | chopper_settle | settle_p_ns | 267.1 | none | recorded |
 | chopper_settle | settle_n_ns | 143.1 | none | recorded |
@@ -32,8 +32,8 @@ Run: `make crossings` on commit b808839, schematics, one ngspice process a run. 
 |---|---|---|---|---|
 | ota_ac | dm_deg | 89.53 | at least 55 | met |
 | ota_ac | cm_deg | 60.42 | at least 55 | met |
-| ota_servo_ac | dm_deg | 44.42 | at least 55 | missed |
-| ota_servo_ac | cm_deg | 66.53 | at least 55 | met |
+| ota_servo_ac | dm_deg | 65.84 | at least 55 | met |
+| ota_servo_ac | cm_deg | 79.6 | at least 55 | met |
 | ota_servo_ac | gain_db | 119.4 | at least 80 | met |
 | chopper_ron | ron_max_kohm | 6.955 | at most 15 | met |
 | chopper_settle | settle_p_ns | 216.7 | none | recorded |
@@ -54,8 +54,8 @@ Run: `make crossings` on commit b808839, schematics, one ngspice process a run. 
 |---|---|---|---|---|
 | ota_ac | dm_deg | 89.54 | at least 55 | met |
 | ota_ac | cm_deg | 60.53 | at least 55 | met |
-| ota_servo_ac | dm_deg | 44.99 | at least 55 | missed |
-| ota_servo_ac | cm_deg | 66.51 | at least 55 | met |
+| ota_servo_ac | dm_deg | 66.35 | at least 55 | met |
+| ota_servo_ac | cm_deg | 79.58 | at least 55 | met |
 | ota_servo_ac | gain_db | 133.5 | at least 80 | met |
 | chopper_ron | ron_max_kohm | 5.068 | at most 15 | met |
 | chopper_settle | settle_p_ns | 195.6 | none | recorded |
@@ -76,9 +76,9 @@ Run: `make crossings` on commit b808839, schematics, one ngspice process a run. 
 |---|---|---|---|---|
 | ota_ac | dm_deg | 89.46 | at least 55 | met |
 | ota_ac | cm_deg | 60.37 | at least 55 | met |
-| ota_servo_ac | dm_deg | 39.77 | at least 55 | missed |
-| ota_servo_ac | cm_deg | 69.93 | at least 55 | met |
-| ota_servo_ac | gain_db | 152.7 | at least 80 | met |
+| ota_servo_ac | dm_deg | 62.02 | at least 55 | met |
+| ota_servo_ac | cm_deg | 81.32 | at least 55 | met |
+| ota_servo_ac | gain_db | 151.8 | at least 80 | met |
 | chopper_ron | ron_max_kohm | 9.768 | at most 15 | met |
 | chopper_settle | settle_p_ns | 267.1 | none | recorded |
 | chopper_settle | settle_n_ns | 143.1 | none | recorded |
@@ -98,8 +98,8 @@ Run: `make crossings` on commit b808839, schematics, one ngspice process a run. 
 |---|---|---|---|---|
 | ota_ac | dm_deg | 89.56 | at least 55 | met |
 | ota_ac | cm_deg | 64.01 | at least 55 | met |
-| ota_servo_ac | dm_deg | 46.13 | at least 55 | missed |
-| ota_servo_ac | cm_deg | 75.14 | at least 55 | met |
+| ota_servo_ac | dm_deg | 66.65 | at least 55 | met |
+| ota_servo_ac | cm_deg | 83.77 | at least 55 | met |
 | ota_servo_ac | gain_db | 134.7 | at least 80 | met |
 | chopper_ron | ron_max_kohm | 5.068 | at most 15 | met |
 | chopper_settle | settle_p_ns | 195.6 | none | recorded |
@@ -112,4 +112,4 @@ Run: `make crossings` on commit b808839, schematics, one ngspice process a run. 
 | bias_dc | ibm_ua | 1 | none | recorded |
 | bias_dc | vcm_error_mv | -0.005127 | none | recorded |
 
-Misses and runs that failed: 5.
+Misses and runs that failed: 0.
