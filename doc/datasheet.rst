@@ -136,9 +136,9 @@ draws 70.9 uA at typical with the clock running (supply_current row in the
 results table). Five crossings of these ranges (slow and cold at 3.0 V, fast
 and hot at 3.0 and 3.6 V, passives against transistors both ways) were run
 on each block's shortest bench, schematics (``make crossings``,
-``runs/crossings.md``). Every block met its bar there but the servo OTA,
-whose differential margin with the servo's reservoir as load is 39.8 to
-46.1 degrees against 55, as at the corners (pm_servo_dm in the open items).
+``runs/crossings.md``, commit 43da01f). Every block met its bar there; the
+servo OTA's differential margin with the servo's reservoir as load is 62.0
+to 66.7 degrees against 55.
 
 Absolute limits
 ---------------
@@ -163,10 +163,11 @@ Results by corner
 -----------------
 
 The pm_servo_dm figures of this run were read with the current-injection
-ratio's sign flipped. Read with the right sign, the servo integrator's
-differential loop has 41.54 / 40.01 / 43.61 degrees at typical / slow /
-fast (pm_servo bench, commit 3787381), and the row is not met (What is not
-signed off, channel:spec:pm_servo_dm).
+ratio's sign flipped, on a servo OTA with 4.9 pF Miller capacitors, where
+the right sign gives 41.54 / 40.01 / 43.61 degrees (commit 3787381). The
+servo OTA now has 11.7 pF, and its differential loop has 62.93 / 61.18 /
+65.06 degrees at typical / slow / fast at 500 mV (pm_servo bench, commit
+43da01f).
 
 .. include:: results.rst
 

@@ -80,8 +80,8 @@ The channel plan was reviewed before design work by reading the specification an
    * - 14
      - pm_servo. A quarter-scale copy of the main OTA sees a feedback factor near one and picofarads of load, and its margin falls to about 13 degrees.
      - moderate
-     - ota_servo has its own Miller compensation for that loop. The 80 pF reservoir later put the output pole near the crossing, and the margin is now under 55 degrees (``signoff/pending``).
-     - pm_servo in the channel, with the reservoir, Cint, Cdsl, CHdsl and the filter as load: 41.54 / 40.01 / 43.61 degrees differential and 73.45 / 77.90 / 66.60 common mode at typical / slow / fast, 500 mV (``signoff sim``, commit 3787381, ``runs/pm_servo.md``). Servo OTA block bench with the reservoir: 42.75 degrees differential at typical. ``tests/test_loop_decks.py`` checks the decks' injection formulas on a loop of known margin.
+     - ota_servo has its own Miller compensation for that loop, 11.7 pF a gate, because the 80 pF reservoir puts its output pole near the crossing.
+     - pm_servo in the channel, with the reservoir, Cint, Cdsl, CHdsl and the filter as load: 62.93 / 61.18 / 65.06 degrees differential and 82.93 / 84.98 / 79.58 common mode at typical / slow / fast, 500 mV (``signoff sim``, commit 43da01f, ``runs/pm_servo.md``); at least 60.66 at the crossings. ``tests/test_loop_decks.py`` checks the decks' injection formulas on a loop of known margin.
    * - 15
      - Residual offset. A 10 uV residual drives 6 fA through Rint and a drift below ngspice's default tolerances, so a drift method reports solver tolerance.
      - moderate

@@ -616,8 +616,13 @@ showed 75.3 degrees where the OTA had 42.8.
 *Fix:* both decks take the ratio with its right sign, and
 ``tests/test_loop_decks.py`` runs their probes and formulas on a
 behavioural loop of known margin. The servo OTA's block bench carries the
-reservoir now. The loop itself is not yet mended, so pm_servo_dm is in
-``signoff/pending``.
+reservoir now. The servo OTA's Miller capacitors went from 4.9 to 11.7 pF
+a gate, which moves the loop's crossing from 120 to 60 kHz, below the
+output pole: 62.93 / 61.18 / 65.06 degrees at typical / slow / fast at
+500 mV and 60.66 at the slow corner with bcs passives (pm_servo bench,
+commit 43da01f). On a copy of that tree at typical the drift bench's
+common mode moved by 0.0023 uV a clock period, the spike at 500 mV rose
+from 176.7 to 189.9 mV, and the gain at fast was 39.86 dB.
 
 *Tried:* 214 kOhm of rhigh in series with each of the servo OTA's Miller
 capacitors, whose zero near 150 kHz takes back the output pole's phase,
@@ -627,5 +632,5 @@ grounds' common mode then walked by 260 uV a clock period at every trim
 code (trim_cm_drift, at most 3 uV), five ripple runs lost their operating
 point, and the typical gain run took 55 of its 60 minutes, because the
 solver's fill-in grew by half. It is not in the product
-(``runs/pm_servo.md``). More Miller capacitance or a wider output stage
-also raise the margin but slow the edge recovery or cost current.
+(``runs/pm_servo.md``). More Miller capacitance was tried second; a wider
+output stage would have cost about 18 uA for 61 degrees at typical.

@@ -15,10 +15,43 @@ the cornerRES and cornerCAP sections swapped (ngspice, then
 `python3 -m kinetic_lead.loop dm --follower cm`). Figures in degrees,
 differential / common mode.
 
-## The product, with the right sign
+## The product
 
-Commit 3787381 (the 80 pF reservoir, no nulling resistors); the product's
-servo is the same after attempt 1 was taken out.
+Commit 43da01f: the servo OTA's Miller capacitors are 11.7 pF a gate
+(cap_cmim, 88.3 um square), with the 80 pF reservoir and no nulling
+resistors.
+
+| Corner | 300 mV | 500 mV |
+|---|---|---|
+| typical | 62.96 / 82.93 | 62.93 / 82.93 |
+| slow (ss, 3.0 V, 0 C) | 61.25 / 84.97 | 61.18 / 84.98 |
+| fast (ff, 3.6 V, 70 C) | 65.05 / 79.57 | 65.06 / 79.58 |
+| fast at 3.0 V | 64.57 / 79.58 | 64.53 / 79.59 |
+| slow at 3.6 V | 61.86 / 84.92 | 61.85 / 84.92 |
+| ss, 3.0 V, 0 C, bcs passives | 60.71 / 81.27 | 60.66 / 81.28 |
+| ff, 3.6 V, 70 C, wcs passives | 65.56 / 83.74 | 65.55 / 83.74 |
+
+The differential crossing is 58.6 to 60.0 kHz at the corners, 70.0 kHz at
+slow with bcs passives and 49.6 kHz at fast with wcs.
+
+The servo OTA's block bench (`signoff sim signoff/channel.toml
+ota_servo_ac`, on a copy of this tree before the commit, same netlist),
+with the reservoir:
+
+| Corner | dm margin | cm margin | gain | current |
+|---|---|---|---|---|
+| typical | 64.15 | 82.97 | 156.3 dB | 17.98 uA |
+| slow | 62.32 | 85.05 | 152.21 dB | 17.05 uA |
+| fast | 66.35 | 79.58 | 133.47 dB | 19.19 uA |
+
+On the same copy at typical: the drift bench's common-mode walk was
+0.0023 uV a clock period and its ripple drift 0.00458 mV (11.0 min); the
+spike bench at 500 mV gave 189.94 mV; the gain bench at fast gave
+39.863 dB (13.3 min).
+
+## Before the repair, with the right sign
+
+Commit 3787381, Miller capacitors of 4.9 pF a gate (57 um square).
 
 | Corner | 300 mV | 500 mV |
 |---|---|---|
@@ -144,3 +177,20 @@ is gone.
 
 The nulling resistors and their opstart were taken out of the product
 again; the block bench keeps the reservoir.
+
+## Attempt 2: more Miller capacitance (in the product)
+
+The ways above at typical left two that add no node: more Miller
+capacitance, or a wider output stage at about 18 uA more. The Miller
+capacitors were swept on copies of the tree of commit 39b96a3, at 500 mV,
+dm margin and crossing:
+
+| Miller, a gate | typical | slow | fast |
+|---|---|---|---|
+| 7.8 pF (72.1 um square) | 53.59 (84.2 kHz) | 51.82 (81.8 kHz) | 55.85 (83.5 kHz) |
+| 9.8 pF (80.6 um) | 58.92 (70.1 kHz) | 57.11 (68.4 kHz) | 61.13 (69.3 kHz) |
+| 11.7 pF (88.3 um) | 62.93 (60.0 kHz) | 61.18 (58.6 kHz) | 65.06 (59.1 kHz) |
+
+11.7 pF was taken, because 9.8 pF left 2 degrees over the limit at slow,
+and at 11.7 pF the bcs passives took 0.52 degrees more there. The DC
+operating point does not change, so `benches/opstart.inc` stays as it is.
