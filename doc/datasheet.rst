@@ -14,9 +14,11 @@ reaches the OTA. A 5-bit trim DAC into the OTA's folding nodes nulls its
 chopped offset. The servo output carries an 80 pF reservoir, which supplies
 the charge that Cdsl swaps at every clock edge.
 
-**The channel is not signed off.** Its release run (commit 2522c89) ended
-SIGNOFF FAIL and its last CI run (commit 0343da5) SIGNOFF OPEN; what is open is listed at the end of this
-sheet, read from ``signoff/pending``.
+**The channel is not released.** Its last CI run (commit 8ce917e) ended
+SIGNOFF PASS for the channel and the drawn blocks, but its release run
+(commit 2522c89), whose bars admit no open item, ended SIGNOFF FAIL, and
+the project's own open items are listed at the end of this sheet, read
+from ``signoff/pending``.
 
 Every figure below names the run that made it, and says whether it comes
 from the schematic, the extracted core or the model. "Extracted core" means
@@ -162,13 +164,6 @@ absolute maximum beyond the operating range. Within it:
 Results by corner
 -----------------
 
-The pm_servo_dm figures of this run were read with the current-injection
-ratio's sign flipped, on a servo OTA with 4.9 pF Miller capacitors, where
-the right sign gives 41.54 / 40.01 / 43.61 degrees (commit 3787381). The
-servo OTA now has 11.7 pF, and its differential loop has 62.93 / 61.18 /
-65.06 degrees at typical / slow / fast at 500 mV (pm_servo bench, commit
-43da01f).
-
 .. include:: results.rst
 
 Error budget
@@ -244,13 +239,12 @@ above, from the run it names; by sample in ``runs/ci/ripple_samples.csv``):
   untrimmed on sample 6, against 0.008 to 0.021 mV settled (runs by hand
   on the CI run of commit 0e8deac's sample-6 netlists, ``runs/ripple.md``).
 
-In the CI run of commit 1268c29 every one of the eighteen samples met the
-1 mV row after trim: the restart state read 0.033 to 1.083 mV before trim
-and 0.014 to 0.193 mV after, the settled state 0.0012 to 0.056 mV before
-and 0.0005 to 0.051 mV after (the search's codes, -5 to +2, move it
-little). The worse of the two
-states, the row's figure, is 0.020 to 0.193 mV; the table by state is in
-the results above.
+In the CI run of commit 8ce917e every one of the eighteen samples met the
+1 mV row after trim: the restart state read 0.028 to 1.080 mV before trim
+and 0.014 to 0.195 mV after, the settled state 0.0004 to 0.057 mV before
+and 0.0004 to 0.054 mV after (the search's codes, -5 to +2, move it
+little). The worse of the two states, the row's figure, is 0.019 to
+0.195 mV; the table by state is in the results above.
 
 The trim code is found by successive approximation on the signed in-phase
 ripple in the restart state at 27 C and 3.3 V: the full code +15 gives the
@@ -364,7 +358,7 @@ Curves
 
    Output of the gain bench at the typical corner, 1 mV at 100 Hz on 300 mV
    of electrode offset, with the fitted tone (extracted core, CI run of
-   commit 0343da5, 39.871 dB). The narrow spikes at the clock edges appear only with electrode
+   commit 8ce917e, 39.850 dB). The narrow spikes at the clock edges appear only with electrode
    offset; the fit carries the second harmonic and the 4 kHz component as
    terms of their own.
 
@@ -372,7 +366,7 @@ Curves
 
    Ripple at the input before (open) and after (filled) trim on each
    mismatch sample, the worse of the settled and restart states, CI run of
-   commit 1268c29; grey samples gave no figure
+   commit 8ce917e; grey samples gave no figure
    (``runs/ci/ripple_samples.csv``, ``runs/ripple.md``).
 
 .. figure:: img/servo_settling.png
@@ -391,11 +385,17 @@ Curves
 
    Loop gain of the main OTA in the channel with the choppers held, by
    voltage and current injection (differential) and from the common-mode
-   reference's response (CMFB), extracted core, CI run of commit 0343da5. The rise of
-   the differential curve above a few megahertz, past its crossing, was not
-   traced. That run read the current injection with its sign flipped; with
-   the right sign the differential margin is 90.11 degrees at typical
-   (``signoff sim``, commit 3787381).
+   reference's response (CMFB), extracted core, CI run of commit 8ce917e:
+   90.12 degrees differential, 59.84 common mode. The differential curve's
+   small rise between 5 and 30 MHz, near -35 dB, was not traced.
+
+.. figure:: img/pm_servo_typical.png
+
+   Loop gain of the servo integrator in the channel, broken at the servo
+   OTA's outputs with the choppers held and the servo held at its 500 mV
+   settled output, by the same injections, extracted core with the servo's
+   cells from their schematics, CI run of commit 8ce917e: 62.93 degrees
+   differential at 60 kHz, 82.93 common mode.
 
 The curves are drawn by ``python3 -m kinetic_lead.plots`` from the files
 that the named runs wrote.

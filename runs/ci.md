@@ -305,3 +305,18 @@ failed trim_cm_drift and trim_ripple_drift and left five ripple samples
 without a figure; they were taken out again (`runs/pm_servo.md`). The
 results tables stay from the CI run of commit 1268c29, whose circuits the
 product has again.
+
+## CI run of commit 8ce917e
+
+`.ci/run` on a clean clone of commit 8ce917e, HOME set to an empty
+folder, on this machine, 2026-12-25 from 13:57 to 15:04 UTC: 139 tests
+passed, the drawn blocks SIGNOFF PASS, the channel SIGNOFF PASS (spec 17
+of 17 items in 3773 s, faults 2 of 2), exit 0, ci wall time 3997 s
+(66.6 min). The clone had no `../shared/lock` beside it, so signoff's lock
+check was not applicable there and compared nothing. The servo OTA had its
+11.7 pF Miller capacitors: pm_servo_dm 62.93 / 61.18 / 65.06 deg,
+pm_servo_cm 82.93 / 84.98 / 79.58, spike 117.0 / 189.9 mV at typical,
+trim_cm_drift 0.0023 uV. Every ripple sample gave a figure, 0.0185 to
+0.1945 mV after trim; the stretch row residual_offset had none at slow and
+none on typical samples 1 and 3, and servo_corner read 1.431 Hz at fast.
+The results tables and `runs/ci/` are from this run.
