@@ -617,12 +617,13 @@ showed 75.3 degrees where the OTA had 42.8.
 ``tests/test_loop_decks.py`` runs their probes and formulas on a
 behavioural loop of known margin. The servo OTA's block bench carries the
 reservoir now. The servo OTA's Miller capacitors went from 4.9 to 11.7 pF
-a gate, which moves the loop's crossing from 120 to 60 kHz, below the
-output pole: 62.93 / 61.18 / 65.06 degrees at typical / slow / fast at
-500 mV and 60.66 at the slow corner with bcs passives (pm_servo bench,
-commit 43da01f). On a copy of that tree at typical the drift bench's
-common mode moved by 0.0023 uV a clock period, the spike at 500 mV rose
-from 176.7 to 189.9 mV, and the gain at fast was 39.86 dB.
+a gate, which moves the loop's crossing from 120 to 60 kHz, where the
+poles past the first cost 27 degrees instead of 48: 62.93 / 61.18 / 65.06
+degrees at typical / slow / fast at 500 mV and 60.66 at the slow corner
+with bcs passives (pm_servo bench, commit 43da01f). In the CI run of
+commit 8ce917e every row held; the drift bench's common mode moved by
+0.0023 uV a clock period and the spike at 500 mV and typical rose from
+176.7 to 189.9 mV.
 
 *Tried:* 214 kOhm of rhigh in series with each of the servo OTA's Miller
 capacitors, whose zero near 150 kHz takes back the output pole's phase,
